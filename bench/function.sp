@@ -1,0 +1,32 @@
+Etavolt 28 GHz function
+
+.include fixture.sp
+
+* supplies, L_C1 on a pin of its own
+vdd vdd 0 {vdd}
+vcc vcc 0 {vcc}
+
+* -40 dBm available from 50 ohm after 20 ns of stationary bias
+vsrc emf 0 dc 0 sin(0 6.325m 28e9 20n)
+rsrc emf pin 50
+rload pout 0 50
+
+.control
+.include trim_search.sp
+
+* run the tone at the code found
+save emf pout vcc#branch
+tran 1p 21n 0 1p
+
+* check that the bias stood still before the tone
+let ic1 = -vcc#branch
+meas tran ic1_mid avg ic1 from=9n to=10n
+meas tran ic1_end avg ic1 from=19n to=20n
+let bias_drift_pct = 100*abs(ic1_end/ic1_mid - 1)
+echo "bias_drift_pct = $&bias_drift_pct"
+set wr_vecnames
+set wr_singlescale
+linearize emf pout
+wrdata tone.txt emf pout
+.endc
+.end

@@ -1,0 +1,1 @@
+# Etavolt measurement package
