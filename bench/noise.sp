@@ -16,7 +16,6 @@ rload pout 0 50 noisy=0
 
 * noise at 28 GHz at the code found
 noise v(pout) vsrc lin 1 28e9 28e9
-setplot noise1
 set wr_vecnames
 set wr_singlescale
 wrdata noise.txt inoise_spectrum

@@ -1,0 +1,137 @@
+Bias chain bench
+
+.param b3=1 b2=0 b1=0 b0=0
+.param flat=0 hold=0
+
+* ramp the supply for the start-up run
+vsupply supply 0 dc {vdd} pwl(0 {flat*vdd} 10u {vdd})
+rsupply supply vdd 1
+vcore vdd vdd_core 0
+vdac vdd vdd_dac 0
+
+* Hold pbias at vdd for the first microsecond of the release run, so the core
+* starts from the zero-current state, which a supply ramp alone does not reach.
+vhold hold 0 pwl(0 {hold} 1u {hold} 1.01u 0)
+shold pbias vdd hold 0 hold_switch
+.model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
+
+* place the blocks under test
+xbias pbias vdd_core 0 bias_ptat
+xdac pbias trim3 trim2 trim1 trim0 iref_cb iref_ef vdd_dac 0 trim_dac
+
+* drive the trim pins through the pin source resistance
+etrim3 pin3 0 vdd 0 {b3}
+etrim2 pin2 0 vdd 0 {b2}
+etrim1 pin1 0 vdd 0 {b1}
+etrim0 pin0 0 vdd 0 {b0}
+rtrim3 pin3 trim3 1k
+rtrim2 pin2 trim2 1k
+rtrim1 pin1 trim1 1k
+rtrim0 pin0 trim0 1k
+
+* load iref_cb with the input-stage mirror reference
+vcb iref_cb load_cb 0
+xqcb1 load_cb load_cb emitter_cb1 0 npn13G2 Nx=1
+xqcb2 load_cb load_cb emitter_cb2 0 npn13G2 Nx=1
+xrcb1 emitter_cb1 0 0 rppd w=1u l=4.22u b=0
+xrcb2 emitter_cb2 0 0 rppd w=1u l=4.22u b=0
+
+* load iref_ef with the follower mirror reference
+vef iref_ef load_ef 0
+xqef load_ef load_ef emitter_ef 0 npn13G2 Nx=1
+xref emitter_ef 0 0 rppd w=2u l=2.05u b=0
+
+.control
+* set the solver
+option reltol=1e-4 method=gear
+
+* solve the operating point at code 1000
+op
+let iptat_ua = 1e6*@n.xbias.xmp_diode.nsg13_lv_pmos[ids]
+let ibase_ua = 1e6*@n.xbias.xmp_base.nsg13_lv_pmos[ids]
+let icore_ua = 1e6*(i(vcore) + i(vdac) - i(vcb) - i(vef))
+let iref_cb_ua = 1e6*i(vcb)
+let iref_ef_ua = 1e6*i(vef)
+let istart_ua = 1e6*i(vcore) - iptat_ua - ibase_ua
+let vbe_core = v(xbias.base)
+let vds_core = v(vdd) - v(xbias.base)
+let vsg_pbias = v(vdd) - v(pbias)
+let vbc_q2 = v(xbias.base) - v(pbias)
+let vds_cb = v(vdd) - v(iref_cb)
+let vds_ef = v(vdd) - v(iref_ef)
+let vdsat_core = @n.xbias.xmp_base.nsg13_lv_pmos[vdss]
+let vdsat_cb = @n.xdac.xmcb_base.nsg13_lv_pmos[vdss]
+let vdsat_ef = @n.xdac.xmef_base.nsg13_lv_pmos[vdss]
+let margin_core = vds_core - vdsat_core
+let margin_cb = vds_cb - vdsat_cb
+let margin_ef = vds_ef - vdsat_ef
+print iptat_ua ibase_ua icore_ua iref_cb_ua iref_ef_ua istart_ua
+print vbe_core vds_core vsg_pbias vbc_q2
+print vds_cb vdsat_cb margin_cb vds_ef vdsat_ef margin_ef vdsat_core margin_core
+set iref_cb_op = $&iref_cb_ua
+set icore_op = $&icore_ua
+
+* step to code 0000
+alterparam b3=0
+reset
+op
+let iref_cb_lo_ua = 1e6*i(vcb)
+let iref_ef_lo_ua = 1e6*i(vef)
+print iref_cb_lo_ua iref_ef_lo_ua
+
+* step to code 1111
+alterparam b3=1
+alterparam b2=1
+alterparam b1=1
+alterparam b0=1
+reset
+op
+let iref_cb_hi_ua = 1e6*i(vcb)
+let iref_ef_hi_ua = 1e6*i(vef)
+let vds_cb_hi = v(vdd) - v(iref_cb)
+let vds_ef_hi = v(vdd) - v(iref_ef)
+let margin_cb_hi = vds_cb_hi - @n.xdac.xmcb_base.nsg13_lv_pmos[vdss]
+let margin_ef_hi = vds_ef_hi - @n.xdac.xmef_base.nsg13_lv_pmos[vdss]
+print iref_cb_hi_ua iref_ef_hi_ua vds_cb_hi margin_cb_hi vds_ef_hi margin_ef_hi
+
+* ramp the supply at code 1000
+alterparam b2=0
+alterparam b1=0
+alterparam b0=0
+reset
+tran 10n 20u
+let icore_wave = i(vcore) + i(vdac) - i(vcb) - i(vef)
+meas tran iref_cb_end find i(vcb) at=20u
+meas tran iref_ef_end find i(vef) at=20u
+meas tran icore_end find icore_wave at=20u
+let rise_level = 0.9*iref_cb_end
+let settle_level = 0.98*iref_cb_end
+meas tran t_rise when i(vcb)=rise_level rise=1
+meas tran t_settle when i(vcb)=settle_level rise=last
+
+* report the start-up run
+let iref_cb_tran_ua = 1e6*iref_cb_end
+let iref_ef_tran_ua = 1e6*iref_ef_end
+let icore_tran_ua = 1e6*icore_end
+let t90_us = 1e6*t_rise
+let t98_us = 1e6*t_settle
+let tran_err_pct = 100*(iref_cb_tran_ua/$iref_cb_op - 1)
+let icore_tran_err_pct = 100*(icore_tran_ua/$icore_op - 1)
+print iref_cb_tran_ua iref_ef_tran_ua icore_tran_ua t90_us t98_us tran_err_pct icore_tran_err_pct
+
+* release the core from the zero-current state
+alterparam flat=1
+alterparam hold=1
+reset
+tran 2n 6u
+meas tran iref_cb_held find i(vcb) at=0.99u
+meas tran iref_cb_release find i(vcb) at=6u
+let release_level = 0.9*iref_cb_release
+meas tran t_release when i(vcb)=release_level rise=1 from=1.01u
+let iref_cb_held_ua = 1e6*iref_cb_held
+let iref_cb_release_ua = 1e6*iref_cb_release
+let release_us = 1e6*(t_release - 1.01u)
+let release_err_pct = 100*(iref_cb_release_ua/$iref_cb_op - 1)
+print iref_cb_held_ua iref_cb_release_ua release_us release_err_pct
+.endc
+.end

@@ -1,8 +1,0 @@
-Bias chain probe
-* placeholder, replaced by the bias chain bench
-V1 vdd 0 {vdd}
-R1 vdd 0 1k
-.control
-op
-print v(vdd)
-.endc
