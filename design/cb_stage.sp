@@ -2,7 +2,7 @@
 
 .subckt cb_stage rfin emit1 efoot tank iref vss
 
-* input DC block, 3 ohm at 28 GHz so the source never sets IC1
+* input DC block, 1 pF (6 ohm at 28 GHz), so the source never sets IC1
 xc_dc rfin emit1 cap_cmim w=26u l=26u
 cw_dc_bottom emit1 vss 10f  $ estimated wire load and bottom plate
 
@@ -18,10 +18,10 @@ xq1_8  tank base emit1 vss npn13G2 Nx=1
 
 * emitter foot, 106 ohm plus L_E1's 9 ohm drop 60 mV at 0.52 mA
 xr_e1 efoot vss vss rppd w=4u l=1.38u b=0
-* bypass, 1.9 ohm at 28 GHz
+* bypass, 1 pF
 xc_f1 efoot vss cap_cmim w=26u l=26u
 
-* base feed and decoupling, RC of 4 ns
+* base feed and decoupling, 2 kohm and 1 pF for an RC of 2 ns
 xr_b1 iref base vss rppd w=1u l=7.5u b=0
 xc_b1 base vss cap_cmim w=26u l=26u
 cw_base base vss 5f  $ estimated wire load

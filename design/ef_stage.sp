@@ -14,7 +14,7 @@ xq2_2  vdd b2 e2 vss npn13G2 Nx=1
 xq2_3  vdd b2 e2 vss npn13G2 Nx=1
 xq2_4  vdd b2 e2 vss npn13G2 Nx=1
 
-* output resistance kept positive against the tank's inductive source
+* R_O, 12 ohm, keeps the output resistance positive against the tank's inductive source
 xr_o e2 emit vss rppd w=20u l=0.66u b=0
 
 * emitter foot and bypass

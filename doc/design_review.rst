@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design by reading the specification and the plan
-and by hand calculation. Each failing case found is listed below with its
-severity, the change that was made, and the run or test that covers it. A
-second reading of the plan added cases 12 and 13. Where a case was checked in
-simulation, the run is named.
+The architecture (Etavolt architecture, all sections) was reviewed before
+design by reading it against the specification and by hand calculation. Each
+failing case found is listed below with its severity, the change that was made,
+and the run or test that covers it. A second reading of the architecture added
+cases 12 and 13. Where a case was checked in simulation, the run is named.
 
 .. list-table::
    :header-rows: 1
@@ -96,9 +96,10 @@ simulation, the run is named.
      - ``startup`` rows, ``tests/test_startup.py``
    * - 12
      - With rfin DC-coupled to Q1's emitter, the source's DC resistance is in
-       parallel with the emitter foot and sets IC1. The bench at code 1000
-       with the input DC-coupled gave IC1 = 1.05 mA from a 50 ohm source
-       against 0.51 mA, and a 155% change with the input open or grounded.
+       parallel with the emitter foot and sets IC1. The ``input_dc`` bench at
+       tt, run on a copy with C_DC replaced by a short, gave IC1 = 1.05 mA
+       from a 50 ohm source against 0.51 mA, and a 155% change with the input
+       open or grounded.
      - high
      - A 1 pF cap_cmim blocks DC between rfin and a new pin, emit1, which
        carries L_E1. IC1 then moves by 1e-6% with the input open or grounded.
@@ -116,4 +117,4 @@ simulation, the run is named.
 
 The headroom at slow_cold, which leaves about 0.2 V for each reference's PMOS
 and its degeneration, and the CPU time of the trim row were also checked in the
-first reading and needed no change to the plan.
+first reading and needed no change to the architecture.

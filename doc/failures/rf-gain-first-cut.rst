@@ -11,8 +11,14 @@ output resistance contains the tank's impedance divided by beta at 28 GHz.
 Q2 was changed to four units at 0.6 mA, which raises fT from 190 to 260 GHz and
 cuts the tank capacitance, so L_C1 could grow to 0.62 nH. Q1 went from ten to
 eight units for the same reason. L_E1, L_E2, C_IN, C_OUT and R_S were then
-swept together at typical with K, S11 and NF held, which gave 14.3 dB of
-transient gain at 28 GHz (run ``signoff sim signoff/etavolt.toml function
---corner tt``). The plan's schematic target of 14 dB at both band edges is not
-reached: the least S21 from 26 to 30 GHz is 11.8 dB at typical (run ``signoff sim
-signoff/etavolt.toml sparam --corner tt``), and the slow corners miss the S21 row.
+swept together in scratch runs with ideal bias currents, holding K and S11.
+The result gave 14.3 dB of transient gain at 28 GHz (run ``signoff sim
+signoff/etavolt.toml function --corner tt``). The schematic target of 14 dB at
+both band edges (Etavolt architecture, Budgets) is not reached. The least S21
+from 26 to 30 GHz is 11.8 dB at typical (run ``signoff sim signoff/etavolt.toml
+sparam --corner tt``), and the slow corners miss the S21 row.
+
+The scratch sweeps also printed a noise figure that left out the source's own
+noise, because an ``sp`` port's resistance is noiseless in ``.noise``, so they
+read about 2 dB low. The noise bench drives the input from a separate 290 K
+resistor and gives 4.49 dB at typical.

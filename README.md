@@ -121,6 +121,10 @@ for every bench at one corner.
 | `input_dc` | IC1 at code 1000 with rfin terminated, open and grounded | ic1_source_shift_pct |
 | `bias_chain` | `bias_ptat` and `trim_dac` into stand-in mirror references, codes 0000, 1000 and 1111, supply ramp and release from the zero state | block figures, judged by no row |
 
+`signoff run` skips `bias_chain`, because no row uses it. It is the bias
+blocks' own bench, so run it with `make bench BENCH=bias_chain` after you
+change either block.
+
 Every bench that runs the search prints `code`, `ic1_ua` and `ic2_ua`. The
 search fails the run when a trial reads less than half the target current,
 which is the core's zero state, or when IC1 lies more than 30% from its PTAT
