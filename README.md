@@ -48,7 +48,8 @@ step moves both references by 2.9%.
 Every figure below comes from the schematic with estimated wire loads and the
 testbench's inductors, pads and bumps. Each was printed by
 `signoff sim signoff/etavolt.toml BENCH --corner CORNER` for the bench and
-corner of its column. The RF and function benches run the production trim
+corner of its column, and `signoff run signoff/etavolt.toml` in `.ci/run`
+printed the same worst figures on a clean clone. The RF and function benches run the production trim
 search at 27 C and 1.2 V first and then the corner. The trim rows are 20
 mismatch samples at 27 C and 1.2 V on each process corner, and the range of the
 samples is given.
