@@ -17,11 +17,15 @@ $(PYTHON):
 venv: $(PYTHON)
 
 # run the whole LNA at one corner, one bench after another
+# Every bench runs before the status is returned, so one miss never hides the other results.
 typical: $(PYTHON)
-	@for bench in $(BENCHES); do \
+	@status=0; \
+	for bench in $(BENCHES); do \
 		echo "== $$bench at $(CORNER)"; \
-		signoff sim $(CONFIG) $$bench --corner $(CORNER) | grep -E "^$$bench |^row " || exit 1; \
-	done
+		signoff sim $(CONFIG) $$bench --corner $(CORNER) > build/typical.$$bench.log 2>&1 || status=1; \
+		grep -E "^$$bench |^row " build/typical.$$bench.log || cat build/typical.$$bench.log; \
+	done; \
+	exit $$status
 
 # run one bench, as in make bench BENCH=sparam CORNER=slow_hot
 bench: $(PYTHON)
