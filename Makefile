@@ -5,7 +5,11 @@ CONFIG := signoff/etavolt.toml
 BENCHES := function sparam noise p1db trim startup input_dc
 CORNER ?= tt
 
-.PHONY: all venv typical bench pytest signoff test clean
+# a Python with the klayout module, for the layout and its tests
+PYTHON_EXE ?= python3
+export PYTHON_EXE
+
+.PHONY: all venv typical bench pytest signoff test clean trim300 trim300-report layout layout-png crossings
 
 all: typical
 
@@ -18,7 +22,7 @@ venv: $(PYTHON)
 
 # run the whole LNA at one corner, one bench after another
 # Every bench runs before the status is returned, so one miss never hides the other results.
-typical: $(PYTHON)
+typical: $(PYTHON) layout
 	@status=0; \
 	for bench in $(BENCHES); do \
 		echo "== $$bench at $(CORNER)"; \
@@ -28,14 +32,66 @@ typical: $(PYTHON)
 	exit $$status
 
 # run one bench, as in make bench BENCH=sparam CORNER=slow_hot
-bench: $(PYTHON)
+bench: $(PYTHON) layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# run the trim bench with 300 mismatch samples at both process extremes
+# Each corner takes about 12 minutes on two cores, so start it in the background.
+# The report sets the status, because signoff sim also judges the power row at the
+# corner's own supply, which the specification holds at typical only.
+TRIM_JOBS ?= 2
+TRIM_OUT ?= build/trim300
+TRIM_CORNERS := slow_cold fast_cold
+
+trim300: $(PYTHON) layout
+	@mkdir -p $(TRIM_OUT); \
+	status=0; \
+	for corner in $(TRIM_CORNERS); do \
+		echo "== trim, 300 samples at $$corner"; \
+		signoff sim -j $(TRIM_JOBS) --out $(TRIM_OUT)/$$corner $(CONFIG) trim --corner $$corner --samples 300 \
+			> $(TRIM_OUT)/$$corner.log 2>&1 || echo "note: signoff sim exited non-zero, see $(TRIM_OUT)/$$corner.log"; \
+		grep -E "^row " $(TRIM_OUT)/$$corner.log || tail -5 $(TRIM_OUT)/$$corner.log; \
+	done; \
+	$(MAKE) --no-print-directory trim300-report TRIM_OUT=$(TRIM_OUT) || status=1; \
+	exit $$status
+
+# print the spread, codes and worst error of the last trim300 runs
+trim300-report: $(PYTHON)
+	$(PYTHON) -m etavolt.trim_range --samples 300 $(addprefix $(TRIM_OUT)/,$(TRIM_CORNERS))
+
+# draw the core with the kit's npn13G2 cell and PCells
+# The kit's PCells load through KLAYOUT_PATH.
+layout:
+	@$(PYTHON_EXE) -c "import klayout.db" || { echo "error: $(PYTHON_EXE) has no klayout module; set PYTHON_EXE"; exit 1; }
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/lna_core.py
+
+# write the layout picture for the docs
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py build/layout/lna_core.gds doc/lna_core_layout.png
+
+# run each block's shortest benches once at the crossings of process, supply, temperature and passives
+# The crossings stay outside CI. Each run's log is kept as build/crossings/CORNER.BENCH.log.
+CROSSING_CONFIG := bench/crossings.toml
+CROSSING_CORNERS := slow_cold_hv fast_hot_lv slowhbt_fastrc_cold slowhbt_fastrc_hot fasthbt_slowrc_cold fasthbt_slowrc_hot
+CROSSING_BENCHES := sparam noise startup input_dc bias_chain bias_loop supply_step
+
+crossings: $(PYTHON) layout
+	@mkdir -p build/crossings; \
+	status=0; \
+	for corner in $(CROSSING_CORNERS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			log=build/crossings/$$corner.$$bench.log; \
+			signoff sim -j 1 --out build/crossings/$$corner.$$bench $(CROSSING_CONFIG) $$bench --corner $$corner > $$log 2>&1 || status=1; \
+			grep -E "^$$bench $$corner|^row " $$log || { echo "$$bench at $$corner printed no figures, see $$log"; status=1; }; \
+		done; \
+	done; \
+	exit $$status
 
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -v tests
 
 # judge every configuration, then list what is still open
-signoff: $(PYTHON)
+signoff: $(PYTHON) layout
 	@status=0; \
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \

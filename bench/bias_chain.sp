@@ -29,21 +29,22 @@ rtrim2 pin2 trim2 1k
 rtrim1 pin1 trim1 1k
 rtrim0 pin0 trim0 1k
 
-* load iref_cb with the input-stage mirror reference
+* load both DAC outputs with the RF stages
+* The RF nodes sit at their DC levels without the inductors' few ohms, so IC1 here
+* reads about 5% high and is not printed. The reference arrays see their own currents.
 vcb iref_cb load_cb 0
-xqcb1 load_cb load_cb emitter_cb1 0 npn13G2 Nx=1
-xqcb2 load_cb load_cb emitter_cb2 0 npn13G2 Nx=1
-xrcb1 emitter_cb1 0 0 rppd w=1u l=4.22u b=0
-xrcb2 emitter_cb2 0 0 rppd w=1u l=4.22u b=0
-
-* load iref_ef with the follower mirror reference
 vef iref_ef load_ef 0
-xqef load_ef load_ef emitter_ef 0 npn13G2 Nx=1
-xref emitter_ef 0 0 rppd w=2u l=2.05u b=0
+xlna rfin emit1 emit1 vdd emit emit rfout load_cb load_ef vdd 0 lna_core
+rrfin rfin 0 50
+rrfout rfout 0 50
+
+* set the solver
+* Keep the options on the netlist, because reset drops those set in .control. The operating
+* point fails at one corner or another without both the larger gmin (1e-9 S per junction) and
+* the 1 Tohm shunt from every node, since the follower's reference starves the iref_ef cells.
+.option reltol=1e-4 method=gear gmin=1e-9 rshunt=1e12
 
 .control
-* set the solver
-option reltol=1e-4 method=gear
 
 * solve the operating point at code 1000
 op
@@ -70,6 +71,12 @@ print vbe_core vds_core vsg_pbias vbc_q2
 print vds_cb vdsat_cb margin_cb vds_ef vdsat_ef margin_ef vdsat_core margin_core
 set iref_cb_op = $&iref_cb_ua
 set icore_op = $&icore_ua
+
+* fail the run on an operating point in the core's zero state
+* A failed operating point falls back to a transient op, which can leave the core off.
+if iptat_ua < 10
+  echo Error: the core carries $&iptat_ua uA at code 1000, its zero state
+end
 
 * step to code 0000
 alterparam b3=0

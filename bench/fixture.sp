@@ -17,9 +17,9 @@ rtrim0 t0 trim0 1k
 
 * device under test with its inductors and flip-chip ports
 xdut rfin emit1 efoot tank emit efoot2 rfout trim3 trim2 trim1 trim0 vdd 0 etavolt_lna
-xle1 emit1 efoot ind_q10 l=0.51n
-xlc1 vcc tank ind_q10 l=0.62n
-xle2 emit efoot2 ind_q10 l=0.77n
+xle1 emit1 efoot ind_q10 l=0.5n
+xlc1 vcc tank ind_q10 l=0.4145n
+xle2 emit efoot2 ind_q10 l=0.9n
 xpad_in rfin pin pad_bump
 xpad_out rfout pout pad_bump
 

@@ -2,13 +2,23 @@ Etavolt noise figure
 
 .include fixture.sp
 
+* start the operating point near the bias point
+* From the all-zero guess the HBT self-heating goes to NaN at some corners and sizes
+* (slow_hot, fast_hot_lv), the first op fails and the run is voided. The nodesets are
+* released after the first iteration, so they do not move the result. They name no
+* node inside lna_core, whose names change when the extracted core replaces it.
+.nodeset v(xdut.pbias)={vdd-0.39} v(xdut.xbias.base)=0.7 v(xdut.iref_cb)=0.84
++ v(xdut.iref_ef)={vdd-0.13}
+
 * supplies, L_C1 on a pin of its own
 vdd vdd 0 {vdd}
 vcc vcc 0 {vcc}
 
 * source held at 290 K, load noiseless
+* ngspice 45 adds TNOM (27 C) to a resistor's own temp in .noise, so temp=16.85 gave
+* 317 K at every corner. The value below gives 290 K whatever the corner's temperature.
 vsrc emf 0 dc 0 ac 1
-rsrc emf pin 50 temp=16.85
+rsrc emf pin 50 temp=-10.15
 rload pout 0 50 noisy=0
 
 .control

@@ -3,11 +3,13 @@
 * each op makes a new current plot that hides the earlier ones.
 
 * make the search's vectors
+* The target sits 1.94% above 520 uA rather than half a step (1.7%), because the step in IC1
+* grows to 4.1% at code 0001 and would leave such samples 2.3% low.
 setplot const
 let corner_temp = 0
 let corner_vdd = 0
 let corner_vcc = 0
-let target = 527.6e-6
+let target = 530.1e-6
 let code = 0
 let bit = 8
 let dead = 0

@@ -7,29 +7,48 @@ xmp_base base pbias vdd vdd sg13_lv_pmos w=384u l=1u ng=96 as=66.6p ad=65.3p ps=
 xmp_diode pbias pbias vdd vdd sg13_lv_pmos w=384u l=1u ng=96 as=66.6p ad=65.3p ps=41.3u pd=32.6u
 
 * set VBE on the unit side
-xq1a base base vss vss npn13G2 Nx=1
-xq1b base base vss vss npn13G2 Nx=1
-xq1c base base vss vss npn13G2 Nx=1
-xq1d base base vss vss npn13G2 Nx=1
-xq1e base base vss vss npn13G2 Nx=1
-xq1f base base vss vss npn13G2 Nx=1
-xq1g base base vss vss npn13G2 Nx=1
-xq1h base base vss vss npn13G2 Nx=1
+* Sixteen instances a side, because each instance draws its own 10% area error and
+* the pair's delta-VBE error falls as the root of the count (1.8% sigma of IC1 here).
+xq1_1 base base vss vss npn13G2 Nx=1
+xq1_2 base base vss vss npn13G2 Nx=1
+xq1_3 base base vss vss npn13G2 Nx=1
+xq1_4 base base vss vss npn13G2 Nx=1
+xq1_5 base base vss vss npn13G2 Nx=1
+xq1_6 base base vss vss npn13G2 Nx=1
+xq1_7 base base vss vss npn13G2 Nx=1
+xq1_8 base base vss vss npn13G2 Nx=1
+xq1_9 base base vss vss npn13G2 Nx=1
+xq1_10 base base vss vss npn13G2 Nx=1
+xq1_11 base base vss vss npn13G2 Nx=1
+xq1_12 base base vss vss npn13G2 Nx=1
+xq1_13 base base vss vss npn13G2 Nx=1
+xq1_14 base base vss vss npn13G2 Nx=1
+xq1_15 base base vss vss npn13G2 Nx=1
+xq1_16 base base vss vss npn13G2 Nx=1
 
 * develop delta-VBE on the eight-times side
 * The collectors sit at the PMOS diode voltage, so at low supply and cold the
 * base-collector junction is forward biased (0.15 V at slow_cold). This costs no current.
-xq2a pbias base emitter vss npn13G2 Nx=8
-xq2b pbias base emitter vss npn13G2 Nx=8
-xq2c pbias base emitter vss npn13G2 Nx=8
-xq2d pbias base emitter vss npn13G2 Nx=8
-xq2e pbias base emitter vss npn13G2 Nx=8
-xq2f pbias base emitter vss npn13G2 Nx=8
-xq2g pbias base emitter vss npn13G2 Nx=8
-xq2h pbias base emitter vss npn13G2 Nx=8
+xq2_1 pbias base emitter vss npn13G2 Nx=8
+xq2_2 pbias base emitter vss npn13G2 Nx=8
+xq2_3 pbias base emitter vss npn13G2 Nx=8
+xq2_4 pbias base emitter vss npn13G2 Nx=8
+xq2_5 pbias base emitter vss npn13G2 Nx=8
+xq2_6 pbias base emitter vss npn13G2 Nx=8
+xq2_7 pbias base emitter vss npn13G2 Nx=8
+xq2_8 pbias base emitter vss npn13G2 Nx=8
+xq2_9 pbias base emitter vss npn13G2 Nx=8
+xq2_10 pbias base emitter vss npn13G2 Nx=8
+xq2_11 pbias base emitter vss npn13G2 Nx=8
+xq2_12 pbias base emitter vss npn13G2 Nx=8
+xq2_13 pbias base emitter vss npn13G2 Nx=8
+xq2_14 pbias base emitter vss npn13G2 Nx=8
+xq2_15 pbias base emitter vss npn13G2 Nx=8
+xq2_16 pbias base emitter vss npn13G2 Nx=8
 
 * convert delta-VBE to current
-xr_ptat emitter vss vss rppd w=2u l=5.55u b=0
+* The area is large only for matching, since the resistor alone sets the core current.
+xr_ptat emitter vss vss rppd w=4u l=11.32u b=0
 
 * sense the core current against a weak pull-down
 * Keep the pull-down long, because its saturation current is the start-up draw after start.

@@ -3,8 +3,12 @@
 .subckt trim_dac pbias trim3 trim2 trim1 trim0 iref_cb iref_ef vdd vss
 
 * set the fixed base currents
-xmcb_base iref_cb pbias vdd vdd sg13_lv_pmos w=416u l=1u ng=104 as=72.1p ad=70.7p ps=44.0u pd=35.4u
-xmef_base iref_ef pbias vdd vdd sg13_lv_pmos w=1211.6u l=1u ng=312 as=205p ad=204p ps=114u pd=106u
+* The base is 30 units and nominal is 37, so code 0111 is nominal and code 1000 gives +2.7%.
+* The LSB is 2.7% of nominal because Q1's mirror raises each step by about 1.27 in IC1,
+* its reference running at 2.5 times lower density with more degeneration. In IC1 the
+* span is then about -23% to +27%, centred on the slow and fast corners' needs.
+xmcb_base iref_cb pbias vdd vdd sg13_lv_pmos w=444.60u l=1u ng=120 as=76.84p ad=75.58p ps=48.89u pd=40.80u
+xmef_base iref_ef pbias vdd vdd sg13_lv_pmos w=1294.56u l=1u ng=360 as=221.30p ad=220.08p ps=130.27u pd=122.40u
 
 * buffer the trim pins
 xmp_in3 trim3_n trim3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -41,17 +45,18 @@ xmp_pass0 gate0 trim0_n pbias vdd sg13_lv_pmos w=1u l=0.26u ng=1 as=0.34p ad=0.3
 xmp_off0 gate0 bit0 vdd vdd sg13_lv_pmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * add the binary cells for iref_cb
-xmcb_bit3 iref_cb gate3 vdd vdd sg13_lv_pmos w=128u l=1u ng=32 as=23.1p ad=21.8p ps=16.9u pd=10.9u
-xmcb_bit2 iref_cb gate2 vdd vdd sg13_lv_pmos w=64u l=1u ng=16 as=12.2p ad=10.9p ps=14.1u pd=5.4u
-xmcb_bit1 iref_cb gate1 vdd vdd sg13_lv_pmos w=32u l=1u ng=8 as=6.8p ad=5.4p ps=11.4u pd=2.7u
-xmcb_bit0 iref_cb gate0 vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.1p ad=2.7p ps=10.0u pd=1.4u
+* The unit is 14.82u, 4 fingers of 3.705u, for 104 uA at nominal.
+xmcb_bit3 iref_cb gate3 vdd vdd sg13_lv_pmos w=118.56u l=1u ng=32 as=21.41p ad=20.16p ps=18.97u pd=10.88u
+xmcb_bit2 iref_cb gate2 vdd vdd sg13_lv_pmos w=59.28u l=1u ng=16 as=11.34p ad=10.08p ps=13.53u pd=5.44u
+xmcb_bit1 iref_cb gate1 vdd vdd sg13_lv_pmos w=29.64u l=1u ng=8 as=6.30p ad=5.04p ps=10.81u pd=2.72u
+xmcb_bit0 iref_cb gate0 vdd vdd sg13_lv_pmos w=14.82u l=1u ng=4 as=3.78p ad=2.52p ps=9.45u pd=1.36u
 
 * add the binary cells for iref_ef
-* The iref_ef unit is 46.6u, 1% above 300/104 of the iref_cb unit, to make up for its lower drain voltage.
-xmef_bit3 iref_ef gate3 vdd vdd sg13_lv_pmos w=372.8u l=1u ng=96 as=63.9p ad=62.8p ps=40.3u pd=32.6u
-xmef_bit2 iref_ef gate2 vdd vdd sg13_lv_pmos w=186.4u l=1u ng=48 as=32.0p ad=31.4p ps=24.0u pd=16.3u
-xmef_bit1 iref_ef gate1 vdd vdd sg13_lv_pmos w=93.2u l=1u ng=24 as=16.7p ad=15.7p ps=16.2u pd=8.2u
-xmef_bit0 iref_ef gate0 vdd vdd sg13_lv_pmos w=46.6u l=1u ng=12 as=9.2p ad=7.8p ps=12.5u pd=4.1u
+* The iref_ef unit is 43.15u, 1% above 300/104 of the iref_cb unit, to make up for its lower drain voltage.
+xmef_bit3 iref_ef gate3 vdd vdd sg13_lv_pmos w=345.22u l=1u ng=96 as=59.91p ad=58.69p ps=40.51u pd=32.64u
+xmef_bit2 iref_ef gate2 vdd vdd sg13_lv_pmos w=172.61u l=1u ng=48 as=30.57p ad=29.34p ps=24.19u pd=16.32u
+xmef_bit1 iref_ef gate1 vdd vdd sg13_lv_pmos w=86.30u l=1u ng=24 as=15.89p ad=14.67p ps=16.03u pd=8.16u
+xmef_bit0 iref_ef gate0 vdd vdd sg13_lv_pmos w=43.15u l=1u ng=12 as=8.56p ad=7.34p ps=11.95u pd=4.08u
 
 * estimated wire load
 cw_pbias pbias vss 20f

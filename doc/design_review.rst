@@ -5,7 +5,9 @@ The architecture (Etavolt architecture, all sections) was reviewed before
 design by reading it against the specification and by hand calculation. Each
 failing case found is listed below with its severity, the change that was made,
 and the run or test that covers it. A second reading of the architecture added
-cases 12 and 13. Where a case was checked in simulation, the run is named.
+cases 18 and 19, which are listed here with the first reading's cases. Where a
+case was checked in simulation, the run is named. Cases 12 to 17 come from the
+review of the first cut and follow in a section of their own.
 
 .. list-table::
    :header-rows: 1
@@ -37,8 +39,9 @@ cases 12 and 13. Where a case was checked in simulation, the run is named.
      - A single 1:8 core pair spreads by 5 to 7%, and an LSB of 2.2% spans only
        -17.6% to +15.4%, so slow samples end at the top code.
      - high
-     - The core pair is 8 against 8 instances, the DAC spans -23% to +21% with
-       an LSB of 2.9%, and the target sits half an LSB above nominal.
+     - The core pair was made 8 against 8 instances, and later 16 against 16
+       (case 15). The DAC's span and LSB were set to cover the spread, and the
+       target sits above nominal by less than an LSB.
      - ``trim_spread`` (printed) and ``trim`` rows, code printed by each run
    * - 4
      - A SAR that takes any verdict strobe as the verdict for the current bit
@@ -94,17 +97,18 @@ cases 12 and 13. Where a case was checked in simulation, the run is named.
      - ``settle_us`` is max(0, last exit from the 2% band minus the 90% time),
        printed as 0 when settled. ``half_us`` shows when the core starts.
      - ``startup`` rows, ``tests/test_startup.py``
-   * - 12
+   * - 18
      - With rfin DC-coupled to Q1's emitter, the source's DC resistance is in
        parallel with the emitter foot and sets IC1. The ``input_dc`` bench at
        tt, run on a copy with C_DC replaced by a short, gave IC1 = 1.05 mA
        from a 50 ohm source against 0.51 mA, and a 155% change with the input
        open or grounded.
      - high
-     - A 1 pF cap_cmim blocks DC between rfin and a new pin, emit1, which
-       carries L_E1. IC1 then moves by 1e-6% with the input open or grounded.
+     - A cap_cmim (1 pF in the first cut, 0.22 pF now) blocks DC between rfin
+       and a new pin, emit1, which carries L_E1. IC1 then moves by 1e-6% with
+       the input open or grounded.
      - own row ``ic1_source`` (bench ``input_dc``) at every corner
-   * - 13
+   * - 19
      - The model row compares the model with the schematic in a configuration
        that judges schematics, while the specification asks for agreement
        with the extracted circuit. Extraction alone can move S21 by 1.5 dB,
@@ -118,3 +122,88 @@ cases 12 and 13. Where a case was checked in simulation, the run is named.
 The headroom at slow_cold, which leaves about 0.2 V for each reference's PMOS
 and its degeneration, and the CPU time of the trim row were also checked in the
 first reading and needed no change to the architecture.
+
+Review of the first cut
+-----------------------
+
+The first cut of the whole LNA was read as netlists and results at the four
+corners and at crossings of process, supply, temperature and passives. The
+cases below are what that reading found. The fixes were then designed on the
+schematic and judged again on the extracted ``lna_core``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 12
+     - S21 misses 10 dB at the slow corners (8.53 dB at slow_hot, 9.44 dB at
+       slow_cold, both at 30 GHz). The passband is about 5 GHz wide and
+       centred at 27.3 GHz at tt, and the corners move it by 2.5 GHz. The
+       tank nets only about 600 ohm, and the follower's inductive output is
+       left untuned by a large C_OUT.
+     - high
+     - The stages were redesigned over the corners (RF stages, design note).
+       On the extracted core the inductors were re-centred, R_S was raised to
+       26 ohm to hide the follower's input and the base bus from the tank, and
+       R_O and L_E2 were lowered to give IC2 headroom at the slow corners. The
+       worst S21 is now 10.13 dB at slow_hot, extracted. The schematic target
+       of 12 dB was missed after four recorded attempts, and the margin left
+       for extraction is therefore already spent.
+     - ``s21`` row at every corner; ``make crossings``; ``s22`` stretch row
+   * - 13
+     - NF misses 5.0 dB hot: 5.39 dB at slow_hot and above 5 dB at three hot
+       crossings. Q1 runs far below its best noise density, and L_C1's loss,
+       Q2, R_S and R_B2 add 17% of the output noise.
+     - high
+     - Q1's unit count and C_DC were chosen for noise (six recorded attempts),
+       and the per-device noise tables at tt and slow_hot are in the RF
+       stages note. On the schematic NF reached 4.97 dB at slow_hot. The
+       extracted tank capacitance forces a smaller L_C1, whose loss raises NF
+       to 5.33 dB at slow_hot. The row stays on the pending list with that
+       figure.
+     - ``nf`` row at every corner; ``make crossings``; noise tables in the RF
+       stages note
+   * - 14
+     - ngspice's ``.sp`` noise figure refers to the circuit's temperature, not
+       290 K, and reads 0.7 dB low at 85 C.
+     - medium
+     - NF is judged on the noise bench only. The bench's source resistor was
+       found at 317 K rather than 290 K, because ngspice adds TNOM to an
+       instance temperature in ``.noise``. Its temperature is now set so that
+       it is 290 K at every corner.
+     - ``nf`` row; ``tests/test_noise.py`` runs the source line alone at
+       -20, 27 and 85 C
+   * - 15
+     - The trim range is nearly used up. Codes ran from 0010 to 1111 over the
+       60 samples of CI, and mismatch alone spreads IC1 by about 10% at tt.
+     - medium
+     - The core pair is 16 + 16 instances with a larger rppd, Qr1 is four
+       units with degeneration alike to Q1's, and the DAC was re-centred so
+       that nominal is code 0111 with an LSB of 2.7%. The 300-sample runs at
+       slow_cold and fast_cold are recorded in the trim range note.
+     - ``trim`` and ``trim_spread`` rows; ``make trim300``, recorded
+   * - 16
+     - The sparam bench steps 1 GHz, so a narrow dip passes unseen.
+     - medium
+     - The sweep steps 50 MHz from 1 to 60 GHz.
+     - ``s21``, ``s11``, ``s22``, ``k`` and ``delta`` rows;
+       ``tests/test_sparam.py`` finds a one-point dip
+   * - 17
+     - The PTAT loop's stability is not shown, and no row uses the
+       ``bias_chain`` bench.
+     - medium
+     - A loop-breaking AC run shows the core's loop gain at -9.7 dB at DC and
+       below that at every frequency, at every corner. The loop is positive
+       feedback that never reaches unity gain, so no phase margin exists, and
+       the project's own row holds a gain margin of 6 dB instead (bias loop
+       note). A supply-step run shows IC1 settling without a swing back, and
+       ``bias_chain`` now has rows for the start-up draw, the release from the
+       zero state and the DAC's headroom.
+     - own rows ``bias_loop_margin``, ``bias_startup_loop_margin``,
+       ``supply_step_settle``, ``supply_step_ringing``, ``bias_start_draw``,
+       ``bias_release`` and ``bias_dac_headroom``

@@ -36,7 +36,13 @@ rsrc pin 0 50
 rload pout 0 50
 
 .control
-* measure IC1 before trim at code 1000
+* measure IC1 before trim at code 0111, the DAC's nominal
+op
+let pin_high = v(t3)
+alter vtrim3 dc = 0
+alter vtrim2 dc = $&pin_high
+alter vtrim1 dc = $&pin_high
+alter vtrim0 dc = $&pin_high
 op
 let pretrim_ic1 = -i(vcc)
 echo "pretrim_ic1 = $&pretrim_ic1"

@@ -1,9 +1,12 @@
 # Noise figure tests
 
+import subprocess
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from conftest import CASES, FILE_FAULTS, cli, cli_error, cli_figures, figures, write_wrdata
+from conftest import CASES, FILE_FAULTS, ROOT, cli, cli_error, cli_figures, figures, write_wrdata
 from etavolt import noise
 
 KT0 = noise.BOLTZMANN * 290.0
@@ -82,3 +85,25 @@ def test_cli_through_subprocess(tmp_path):
     assert result.returncode != 0
     assert result.stderr.strip() == f"error: {empty}: file is empty"
     assert result.stdout == ""
+
+
+def source_line(path):
+    lines = [line for line in Path(path).read_text().splitlines() if line.startswith("rsrc ")]
+    assert len(lines) == 1, f"{path}: {len(lines)} rsrc lines"
+    return lines[0]
+
+
+def test_bench_source_is_at_290_K():
+    # ngspice adds TNOM to a resistor's own temp in .noise, so run the bench's own line.
+    deck = CASES / "source_290k.sp"
+    assert source_line(deck) == source_line(ROOT / "bench" / "noise.sp")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=CASES, capture_output=True, text=True, timeout=60)
+    densities = [float(line.split("=")[1]) for line in result.stdout.splitlines()
+                 if line.strip().startswith("onoise_rsrc =")]
+    print(f"source noise into the load at -20, 27 and 85 C: {densities}")
+    assert len(densities) == 3, result.stdout + result.stderr
+
+    # check each against 50 ohm at 290 K, halved by the load
+    expected = np.sqrt(4 * KT0 * 50) / 2
+    for density in densities:
+        assert density == pytest.approx(expected, rel=2e-4)

@@ -169,3 +169,20 @@ def test_missing_file_through_subprocess(tmp_path):
 def test_main_prints_in_process(capsys):
     values = cli_figures(sparam.main, [CASES / "lna_sketch.s2p"], capsys)
     assert values["s21_min_db"] == pytest.approx(10.0)
+
+
+def test_fine_sweep_sees_a_one_point_dip(tmp_path):
+    frequency = np.linspace(1e9, 60e9, 1181)
+    in_band = (frequency > 26e9) & (frequency < 30e9)
+    assert np.count_nonzero(in_band) == 79
+    s21 = np.full(len(frequency), 5.0)
+    s12 = np.full(len(frequency), 0.01)
+    s21[np.argmin(abs(frequency - 27.35e9))] = 2.5
+    s12[np.argmin(abs(frequency - 59.95e9))] = 0.08
+    path = write_s2p(tmp_path / "fine.s2p", frequency, network(0.1, s21, s12, 0.2, len(frequency)))
+
+    values = figures_of(path)
+    print(f"fine sweep: s21_min_db {values['s21_min_db']:.3f}, k_min {values['k_min']:.3f}")
+    assert values["s21_min_db"] == pytest.approx(20 * np.log10(2.5), abs=1e-5)
+    k = (1 - 0.01 - 0.04 + abs(0.02 - 0.08 * 5.0) ** 2) / (2 * 0.08 * 5.0)
+    assert values["k_min"] == pytest.approx(k, rel=1e-5)

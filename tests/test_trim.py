@@ -57,3 +57,22 @@ def test_missing_log_fails(tmp_path, capsys):
     with pytest.raises(SystemExit) as stop:
         trim.run(trim.main, ["--log", str(tmp_path / "absent.log")])
     assert "error:" in str(stop.value)
+
+
+def test_deck_measures_before_trim_at_the_nominal_code():
+    text = trim.deck("header.spice", "cells.spice")
+    before = text[: text.index('echo "pretrim_ic1')]
+    steps = [line.split()[1:] for line in before.splitlines() if line.startswith(("alter vtrim", "op"))]
+    print(f"steps before the pretrim figure: {steps}")
+    # code 0111, then its operating point
+    assert steps[1:] == [["vtrim3", "dc", "=", "0"], ["vtrim2", "dc", "=", "$&pin_high"],
+                         ["vtrim1", "dc", "=", "$&pin_high"], ["vtrim0", "dc", "=", "$&pin_high"], []]
+    assert before.rstrip().endswith("let pretrim_ic1 = -i(vcc)")
+
+
+def test_deck_searches_against_the_target():
+    text = trim.deck("header.spice", "cells.spice")
+    targets = [line for line in text.splitlines() if line.startswith("let target")]
+    assert targets == ["let target = 530.1e-6"]
+    # the search must come after the pretrim point and before the power-up
+    assert text.index("pretrim_ic1") < text.index("let target") < text.index("tran 5n 15u")

@@ -22,3 +22,11 @@ The scratch sweeps also printed a noise figure that left out the source's own
 noise, because an ``sp`` port's resistance is noiseless in ``.noise``, so they
 read about 2 dB low. The noise bench drives the input from a separate 290 K
 resistor and gives 4.49 dB at typical.
+
+The noise bench then held its source at 317 K, because ngspice adds the
+nominal temperature to a resistor's own ``temp`` in ``.noise``. With the
+source at 290 K the first cut reads 4.34 dB at tt and 5.31 dB at slow_hot
+(``signoff sim signoff/etavolt.toml noise --corner tt``, and ``--corner
+slow_hot``). The redesign of both stages, and the rows that still miss after
+it, are in the failure notes "S21 at the band edges across corners" and "Noise
+figure at 85 C".

@@ -1,0 +1,92 @@
+# Layout rule measurement tests
+
+import os
+import subprocess
+
+import pytest
+
+from conftest import CASES, ROOT, figures
+
+
+def klayout_python():
+    # The rules script needs the klayout module, which the kit's Python has and the venv has not.
+    python = os.environ.get("PYTHON_EXE")
+    assert python, "PYTHON_EXE must name a Python with the klayout module"
+    return python
+
+
+@pytest.fixture(scope="module")
+def layouts(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("layouts")
+    built = subprocess.run([klayout_python(), str(CASES / "layout_rules_cases.py"), str(folder)],
+                           capture_output=True, text=True, timeout=120)
+    print(built.stdout, built.stderr)
+    assert built.returncode == 0
+    return folder
+
+
+def rules(*args):
+    result = subprocess.run([klayout_python(), "layout/rules.py", *map(str, args)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=120)
+    print(f"rules.py exit {result.returncode}: {result.stderr.strip().splitlines()[-1:]}")
+    return result
+
+
+def measure(path, *args):
+    result = rules(path, *args)
+    assert result.returncode == 0, result.stderr
+    return figures(result.stdout)
+
+
+@pytest.mark.parametrize("case", ["clean", "clean_swapped"])
+def test_clean_layout_gives_its_known_figures(layouts, case):
+    found = measure(layouts / f"{case}.gds")
+    assert found["lub_max_um"] == pytest.approx(15.0, abs=0.03)
+    assert found["m1_space_um"] == pytest.approx(0.25, abs=1e-3)
+    assert found["mn_space_um"] == pytest.approx(0.26, abs=1e-3)
+    assert found["tm2_space_um"] == pytest.approx(5.2, abs=1e-3)
+    assert found["m1_faults"] == found["mn_faults"] == found["tm2_faults"] == 0
+
+
+def test_far_n_plus_area_is_measured_to_the_contacted_tie(layouts):
+    assert measure(layouts / "tie_far.gds")["lub_max_um"] == pytest.approx(22.5, abs=0.03)
+
+
+@pytest.mark.parametrize("case, group, space", [
+    ("metal1_close", "m1", 0.20),
+    ("metal1_wide_close", "m1", None),
+    ("metal3_close", "mn", 0.22),
+    ("top_metal2_close", "tm2", 4.5),
+])
+def test_each_spacing_violation_is_counted_at_its_distance(layouts, case, group, space):
+    found = measure(layouts / f"{case}.gds")
+    assert found[f"{group}_faults"] == 1
+    if space is not None:
+        assert found[f"{group}_space_um"] == pytest.approx(space, abs=1e-3)
+    others = {"m1", "mn", "tm2"} - {group}
+    assert all(found[f"{other}_faults"] == 0 for other in others)
+
+
+def test_drawn_units_must_match_the_extracted_netlist(layouts, tmp_path):
+    netlist = tmp_path / "lna_core.spice"
+    netlist.write_text(".subckt lna_core a b c\nX1 a b c vss npn13g2 nx=1\nX2 a b c vss npn13g2 nx=1\n.ends\n")
+    assert measure(layouts / "clean.gds", "--netlist", netlist)["lub_max_um"] == pytest.approx(15.0, abs=0.03)
+    netlist.write_text(".subckt lna_core a b c\nX1 a b c vss npn13g2 nx=1\n.ends\n")
+    result = rules(layouts / "clean.gds", "--netlist", netlist)
+    assert result.returncode == 1 and "places 2 npn13G2" in result.stderr
+    result = rules(layouts / "clean.gds", "--netlist", tmp_path / "absent.spice")
+    assert result.returncode == 1 and "cannot read" in result.stderr
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no_top_metal2.gds", "has no TopMetal2"),
+    ("narrow_top_metal2.gds", "no line on TopMetal2 is wider than 5 um"),
+    ("no_n_plus.gds", "no N+ area"),
+    ("unreadable.gds", "cannot read"),
+    ("absent.gds", "cannot read"),
+])
+def test_missing_or_unreadable_input_fails(layouts, case, message):
+    result = rules(layouts / case)
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert " = " not in result.stdout

@@ -27,56 +27,80 @@ tester trims on IC1 alone.
  * off chip in the testbench: inductors with Q = 10, pad and bump models, 50 ohm ports
 ```
 
-The circuit is in `design/`, one SPICE subcircuit a block.
+The circuit is in `design/`, one SPICE subcircuit a block. `lna_core` is
+drawn by `layout/lna_core.py` (see [the layout note](doc/layout.rst)), and every
+bench simulates its extracted netlist.
 
 | Block | Ports | Contents |
 |---|---|---|
-| `cb_stage` | rfin emit1 efoot tank iref vss | input DC block, Q1 (8 units), R_E1 with C_F1, reference Qr1 (2 units), R_B1 and C_B1 |
-| `ef_stage` | tank emit efoot2 rfout iref vdd vss | C_IN, R_S, Q2 (4 units), R_O, R_E2 with C_F2, reference Qr2, R_B2 of 10 kohm, C_OUT |
-| `lna_core` | rfin emit1 efoot tank emit efoot2 rfout iref_cb iref_ef vdd vss | the two RF stages |
-| `bias_ptat` | pbias vdd vss | delta-VBE core of 8 + 8 npn13G2, PMOS mirror, start-up |
-| `trim_dac` | pbias trim3 trim2 trim1 trim0 iref_cb iref_ef vdd vss | base current plus binary cells 1, 2, 4, 8 for each reference |
+| `cb_stage` | rfin emit1 efoot tank iref vss | input DC block (0.22 pF), Q1 (8 units), R_E1 with C_F1, reference Qr1 (4 units, each with its own degeneration), R_B1 and C_B1 |
+| `ef_stage` | tank emit efoot2 rfout iref vdd vss | C_IN, R_S (26 ohm), Q2 (3 units), R_O (2.5 ohm), R_E2 with C_F2, reference Qr2, R_B2 of 10 kohm, C_OUT |
+| `lna_core` | rfin emit1 efoot tank emit efoot2 rfout iref_cb iref_ef vdd vss | the two RF stages, the drawn core |
+| `bias_ptat` | pbias vdd vss | delta-VBE core of 16 + 16 npn13G2, PMOS mirror, start-up |
+| `trim_dac` | pbias trim3 trim2 trim1 trim0 iref_cb iref_ef vdd vss | base current of 30 units plus binary cells 1, 2, 4, 8 for each reference |
 | `etavolt_lna` | rfin emit1 efoot tank emit efoot2 rfout trim3 trim2 trim1 trim0 vdd vss | top level |
 
 The pins `emit1`, `efoot`, `tank`, `emit` and `efoot2` take the off-chip
-inductors L_E1 (0.51 nH from emit1 to efoot), L_C1 (0.62 nH from VCC to tank)
-and L_E2 (0.77 nH from emit to efoot2). Code 1000 is nominal, and every code
-step moves both references by 2.9%.
+inductors L_E1 (0.5 nH from emit1 to efoot), L_C1 (0.4145 nH from VCC to tank)
+and L_E2 (0.9 nH from emit to efoot2). Code 0111 is nominal (104 uA on iref_cb,
+300 uA on iref_ef), and each code step moves IC1 by about 3.4%.
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads and the
-testbench's inductors, pads and bumps. Each was printed by
-`signoff sim signoff/etavolt.toml BENCH --corner CORNER` for the bench and
-corner of its column, and `signoff run signoff/etavolt.toml` in `.ci/run`
-printed the same worst figures on a clean clone. The RF and function benches run the production trim
-search at 27 C and 1.2 V first and then the corner. The trim rows are 20
-mismatch samples at 27 C and 1.2 V on each process corner, and the range of the
-samples is given.
+Every RF figure below comes from the extracted `lna_core` (capacitance only)
+with the bias blocks as schematic, the testbench's inductors, pads and bumps.
+The bias figures come from the same netlists. Each was printed by
+`signoff sim -j 1 signoff/etavolt.toml BENCH --corner CORNER` for the bench
+and corner of its column, on the design as committed with this table; the
+trim rows by `signoff sim -j 6 signoff/etavolt.toml trim --corner
+tt,slow_cold,fast_cold --samples 20`. `signoff run` in `.ci/run` judges the
+same runs. The RF and function benches run the production trim search at 27 C
+and 1.2 V first and then the corner. The trim rows are 20 mismatch samples at
+27 C and 1.2 V on each process corner, and the range of the samples is given.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | Bench |
 |---|---|---|---|---|---|---|
-| Transient gain at 28 GHz (dB) | at least 10 | 14.29 | 12.14 | 11.14 | 16.19 | function |
-| S21, least from 26 to 30 GHz (dB) | at least 10 | 11.77 | **9.44** | **8.53** | 13.05 | sparam |
-| S11, greatest from 26 to 30 GHz (dB) | at most -8 | -18.97 | -18.96 | -19.13 | -19.00 | sparam |
-| Noise figure at 28 GHz (dB), from .noise | at most 5.0 | 4.49 | 4.36 | **5.39** | 3.76 | noise |
-| Rollett K, least from 1 to 60 GHz | above 1 | 8.59 | 11.35 | 9.47 | 8.00 | sparam |
-| \|delta\|, greatest from 1 to 60 GHz | below 1 | 0.840 | 0.811 | 0.812 | 0.868 | sparam |
-| S22, greatest from 26 to 30 GHz (dB), stretch | at most -8 | **-4.83** | **-5.64** | **-5.38** | **-4.65** | sparam |
-| Input 1 dB compression (dBm), stretch | at least -20 | **-20.90** | | | | p1db |
-| IC1 error after trim (%) | at most 5 | 0.07 to 1.41 | 0.01 to 1.40 | | 0.11 to 1.73 | trim |
-| IC1 error before trim (%), printed | | -10.0 to 10.0 | -18.4 to -0.1 | | -0.3 to 21.7 | trim |
-| Power after trim (mW) | at most 7.2 | 3.93 | | | | trim |
-| Bias settling after the supply ramp (us) | at most 2 | 0.03 | 0.29 | 0.07 | 0.06 | startup |
-| IC1 at the end of the start-up run (uA) | at least 300 | 512 | 374 | 549 | 482 | startup |
-| IC1 ripple over the last us (%) | at most 1 | 2e-5 | 2e-5 | 2e-5 | 2e-5 | startup |
-| IC1 change, input open or grounded (%), own row | at most 1 | 1e-6 | 5e-7 | 7e-7 | 2e-6 | input_dc |
+| Transient gain at 28 GHz (dB) | at least 10 | 16.28 | 14.81 | 13.80 | 15.71 | function |
+| S21, least from 26 to 30 GHz (dB) | at least 10 | 11.11 | 11.17 | 10.13 | 10.18 | sparam |
+| S11, greatest from 26 to 30 GHz (dB) | at most -8 | -12.52 | -14.22 | -14.00 | -11.18 | sparam |
+| Noise figure at 28 GHz (dB), from .noise | at most 5.0 | 4.49 | 4.28 | **5.33** | 3.71 | noise |
+| Rollett K, least from 1 to 60 GHz | above 1 | 3.02 | 4.41 | 4.09 | 2.51 | sparam |
+| \|delta\|, greatest from 1 to 60 GHz | below 1 | 0.846 | 0.808 | 0.801 | 0.878 | sparam |
+| S22, greatest from 26 to 30 GHz (dB), stretch | at most -8 | **-4.51** | **-7.25** | -8.14 | **-3.14** | sparam |
+| Input 1 dB compression (dBm), stretch | at least -20 | -18.86 | | | | p1db |
+| IC1 error after trim (%) | at most 5 | 0.14 to 1.93 | 0.00 to 1.78 | | 0.18 to 1.81 | trim |
+| IC1 error before trim (%), printed | | -4.3 to 6.9 | -13.7 to -3.6 | | 6.7 to 19.0 | trim |
+| Power after trim (mW) | at most 7.2 | 6.88 | | | | trim |
+| Bias settling after the supply ramp (us) | at most 2 | 0.12 | 0.43 | 0.22 | 0.15 | startup |
+| IC1 at the end of the start-up run (uA) | at least 300 | 549 | 396 | 583 | 522 | startup |
+| IC1 ripple over the last us (%) | at most 1 | 2e-5 | 3e-5 | 2e-5 | 3e-5 | startup |
+| IC1 change, input open or grounded (%), own row | at most 1 | 2e-6 | 1e-4 | 1e-7 | 3e-7 | input_dc |
+| PTAT loop gain below unity (dB), own row | at least 6 | 9.77 | 9.73 | 9.74 | 9.80 | bias_loop |
+| Start-up loop gain below unity (dB), own row | at least 6 | 97.7 | 97.4 | 97.2 | 98.4 | bias_loop |
+| IC1 settling after a 0.12 V VDD step (ns), own row | at most 1000 | 104 | 193 | 123 | 93 | supply_step |
+| IC1 swing back after the step (%), own row | at most 1 | 0.010 | 0.013 | 0.012 | 0.014 | supply_step |
+| Start-up circuit draw after start (uA), own row | at most 2 | 0.59 | 0.48 | 0.34 | 0.96 | bias_chain |
+| Release from the zero state (us), own row | at most 2 | 0.018 | 0.126 | 0.108 | 0.008 | bias_chain |
+| iref_cb cell headroom at code 1111 (V), own row | at least 0 | 0.206 | 0.082 | 0.101 | 0.312 | bias_chain |
 
-Figures in bold miss their limit. The S21 and noise rows at the slow corners
-are on the pending list with these figures. The real-number model, the trim
-controller, its flow and the drawn core are not built yet, so their rows
-are pending too. `signoff/pending` lists every open row with its reason, and CI
-prints it.
+Figures in bold miss their limit. NF at slow_hot is on the pending list with
+its figure and the attempts behind it. Power is bounded at typical only; the
+fast corner draws 7.7 mW. The drawn core's own checks are in
+`signoff/lna_core.toml`: DRC clean, LVS match, 386 fF of extracted wiring,
+the kit's LU.b and wide-metal spacing rules measured by `layout/rules.py`, and
+a peak gain of 13.9 to 19.5 dB for the core alone at tt, slow_hot and
+fast_cold (see the layout note). The real-number model, the trim controller
+and its flow are not built yet, so their rows are pending. `signoff/pending`
+lists every open item with its reason, and CI prints it.
+
+The design notes hold the detail and the runs behind each figure:
+[RF stages](doc/rf-stages.rst), [bias loop](doc/bias-loop.rst),
+[trim range](doc/trim-range.rst), [layout](doc/layout.rst),
+[corner crossings](doc/crossings.rst) and the
+[design review](doc/design_review.rst). Each design failure met is a short
+note in `doc/failures/`.
+
+![lna_core layout](doc/lna_core_layout.png)
 
 ## Sign-off
 
@@ -85,15 +109,20 @@ on the machine (`signoff help`). It runs the project's benches at the corners
 of the specification, with fixed-seed mismatch samples where a row asks for
 them, and holds every figure to its limit. The limits are in
 `signoff/etavolt.limits.toml`, an exact copy of the locked file, and
-`signoff/etavolt.toml` adds the cells, the benches and the project's own rows.
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all
-that failed is on the pending list.
+`signoff/etavolt.toml` adds the cells, the benches, the project's own rows
+and a planted circuit fault. `signoff/lna_core.toml` checks the drawn core
+(DRC, LVS, extraction, its own rows and a planted layout fault). Only a last
+line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that
+failed is on the pending list.
 
 ## Running it
 
-You need ngspice 45, the IHP SG13G2 PDK in `$PDK_ROOT`, Python 3 with venv,
-and `signoff`. The first `make` builds a Python environment in `build/venv`
-with scikit-rf, NumPy and pytest.
+You need ngspice 45, the IHP SG13G2 PDK in `$PDK_ROOT`, Magic, Netgen,
+KLayout with its Python module, Python 3 with venv, and `signoff`. Set
+`PYTHON_EXE` to a Python that has the klayout module if `python3` does not.
+The first `make` builds a Python environment in `build/venv` with
+scikit-rf, NumPy and pytest, and `make layout` draws the core into
+`build/layout/lna_core.gds`.
 
 To run the whole LNA at the typical corner and print its results:
 
@@ -109,39 +138,52 @@ configuration in `signoff/` and prints the pending list:
 `make bench BENCH=sparam CORNER=slow_hot`, or `make typical CORNER=fast_cold`
 for every bench at one corner.
 
+Longer runs stay out of CI and are recorded in the design notes:
+
+| Target | What it runs |
+|---|---|
+| `make trim300` | the trim bench with 300 mismatch samples at slow_cold and fast_cold, then the spread, codes and worst error ([trim range](doc/trim-range.rst)) |
+| `make crossings` | the short benches of every block at six crossings of process, supply, temperature and passives ([corner crossings](doc/crossings.rst)) |
+| `make layout-png` | the layout picture in `doc/` |
+
 ## Testbenches
 
 | Bench | What it runs | Figures |
 |---|---|---|
 | `function` | trim search, 20 ns of stationary bias, then a -40 dBm tone at 28 GHz for 1 ns from 50 ohm | gain_db, bias_drift_pct |
-| `sparam` | trim search, `.sp` from 1 to 60 GHz, `python -m etavolt.sparam` | s21_min_db, s11_max_db, s22_max_db, k_min, delta_max |
+| `sparam` | trim search, `.sp` from 1 to 60 GHz in 50 MHz steps, `python -m etavolt.sparam` | s21_min_db, s11_max_db, s22_max_db, k_min, delta_max |
 | `noise` | trim search, `.noise` at 28 GHz with the source at 290 K and a noiseless load, `python -m etavolt.noise` | nf_db |
 | `p1db` | trim search, 1.2 ns transients from -40 to -4 dBm in 3 dB steps, `python -m etavolt.compression` | ip1db_dbm, gain_small_db |
-| `trim` | `python -m etavolt.trim`: code 1000, the search, then a power-up transient at the code found | ic1_err_pct, ic1_pretrim_err_pct, power_mw |
+| `trim` | `python -m etavolt.trim`: code 0111, the search, then a power-up transient at the code found | ic1_err_pct, ic1_pretrim_err_pct, power_mw |
 | `startup` | both supplies ramp from 0 in 10 us through 1 ohm at code 1000, `python -m etavolt.startup` | settle_us, ic1_ua, ripple_pct, half_us |
 | `input_dc` | IC1 at code 1000 with rfin terminated, open and grounded | ic1_source_shift_pct |
-| `bias_chain` | `bias_ptat` and `trim_dac` into stand-in mirror references, codes 0000, 1000 and 1111, supply ramp and release from the zero state | block figures, judged by no row |
-
-`signoff run` skips `bias_chain`, because no row uses it. It is the bias
-blocks' own bench, so run it with `make bench BENCH=bias_chain` after you
-change either block.
+| `bias_chain` | `bias_ptat` and `trim_dac` loaded by `lna_core`, codes 0000, 1000 and 1111, supply ramp and release from the zero state | istart_ua, release_us, margin_cb_hi and block figures |
+| `bias_loop` | `python -m etavolt.bias_loop`: the PTAT core and its start-up loop opened at a gate, AC from 1 kHz to 10 GHz at codes 0000 and 1111 | margin_db, peak_phase_deg, startup_margin_db |
+| `supply_step` | power-up, then VDD stepped by 0.12 V in 1 ns and back, `python -m etavolt.supply_step` | settle_ns, rebound_pct |
+| `core_gain` | the extracted core alone with the bench inductors and fixed reference currents (in `signoff/lna_core.toml`) | peak_db, peak_ghz, gain_db |
+| `rules` | `layout/rules.py` on the drawn GDS, no corners (in `signoff/lna_core.toml`) | lub_max_um, m1_faults, mn_faults, tm2_faults |
 
 Every bench that runs the search prints `code`, `ic1_ua` and `ic2_ua`. The
 search fails the run when a trial reads less than half the target current,
 which is the core's zero state, or when IC1 lies more than 30% from its PTAT
 value at the corner before the analysis.
 
-The search keeps the largest code whose VCC current is at most 527.6 uA, half
-an LSB above the nominal 520 uA at 27 C. IC1 is PTAT, so after the trim at
-27 C it reads 421 uA at slow_cold and 617 uA at slow_hot in the sparam runs.
+The search keeps the largest code whose VCC current is at most 530.1 uA,
+1.94% above the nominal 520 uA at 27 C. IC1 is PTAT, so after the trim at
+27 C it reads 422 uA at slow_cold and 621 uA at slow_hot in the sparam runs.
+
+The PTAT core's loop is positive feedback with a gain of 1/(1 + ln 8) at DC,
+so it never reaches unity and has no phase margin. Its row is the gain's
+distance below unity instead (see the bias loop note).
 
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
 | `design/` | one SPICE subcircuit a block |
-| `bench/` | ngspice testbenches, the shared fixture and trim search, `bench/models/` with the inductor and pad models |
-| `etavolt/` | Python measurement code: S-parameters, noise figure, tone gain, compression, start-up figures and the trim command |
-| `tests/` | pytest tests, with the inputs that they use in `tests/cases/` |
-| `signoff/` | sign-off configuration, the limits copy and the pending list |
-| `doc/` | the design review table and notes on each design failure met |
+| `bench/` | ngspice testbenches, the shared fixture and trim search, the crossing corners, `bench/models/` with the inductor and pad models |
+| `etavolt/` | Python measurement code: S-parameters, noise figure, tone gain, compression, start-up, loop gain, supply step, trim and trim range |
+| `layout/` | the core's KLayout script, the rules script, the picture script and the core's own bench |
+| `tests/` | pytest tests, with the inputs that they use in `tests/cases/` and the planted faults in `tests/faults/` |
+| `signoff/` | sign-off configurations, the limits copy and the pending list |
+| `doc/` | design notes, the design review table, the layout picture and notes on each design failure met |
