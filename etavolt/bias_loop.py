@@ -1,14 +1,14 @@
 # Loop gain of the PTAT core and its start-up circuit
 
 import math
-import os
 import re
 import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from .cli import ArgumentParser, MeasurementError, print_figures, progress, run
+from .cli import (ArgumentParser, MeasurementError, add_run_options, check_run_options, print_figures, progress,
+                  run)
 from .table import check_increasing, read_wrdata
 
 # Below this core current the operating point is the zero state.
@@ -216,9 +216,7 @@ def worst(figures_by_code, key="margin_db"):
 def main(argv=None):
     parser = ArgumentParser(prog="python -m etavolt.bias_loop",
                             description="Open the PTAT core's loop and its start-up loop at codes 0000 and 1111.")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default: $SIGNOFF_DIR)")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="kit header (default: $SIGNOFF_HEADER)")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="cells (default: $SIGNOFF_NETLIST)")
+    add_run_options(parser)
     parser.add_argument("--data", help="judge the loop_*.txt and startup_*.txt files in this folder instead of running")
     options = parser.parse_args(argv)
 
@@ -227,11 +225,7 @@ def main(argv=None):
         if not folder.is_dir():
             raise MeasurementError(f"{folder}: no such folder")
     else:
-        for name in ("dir", "header", "netlist"):
-            if not getattr(options, name):
-                raise MeasurementError(f"no --{name} given and no $SIGNOFF_{name.upper()} set")
-            if not Path(getattr(options, name)).exists():
-                raise MeasurementError(f"{getattr(options, name)}: no such file or folder")
+        check_run_options(options)
 
         # write the opened cores and the deck, then run
         folder = Path(options.dir)

@@ -1,11 +1,11 @@
 # Production trim of IC1
 
-import os
 import re
 import subprocess
 from pathlib import Path
 
-from .cli import ArgumentParser, MeasurementError, print_figures, progress, run
+from .cli import (ArgumentParser, MeasurementError, add_run_options, check_run_options, print_figures, progress,
+                  run)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -98,9 +98,7 @@ def judge(figures):
 
 def main(argv=None):
     parser = ArgumentParser(prog="python -m etavolt.trim", description="Run the production trim at one corner and sample.")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default: $SIGNOFF_DIR)")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="kit header (default: $SIGNOFF_HEADER)")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="cells (default: $SIGNOFF_NETLIST)")
+    add_run_options(parser)
     parser.add_argument("--log", help="judge this ngspice log instead of running")
     options = parser.parse_args(argv)
 
@@ -112,11 +110,7 @@ def main(argv=None):
         print_figures(judge(read_figures(path.read_text(errors="replace"))))
         return
 
-    for name in ("dir", "header", "netlist"):
-        if not getattr(options, name):
-            raise MeasurementError(f"no --{name} given and no $SIGNOFF_{name.upper()} set")
-        if not Path(getattr(options, name)).exists():
-            raise MeasurementError(f"{getattr(options, name)}: no such file or folder")
+    check_run_options(options)
 
     # write and run the deck
     folder = Path(options.dir)
