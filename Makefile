@@ -2,14 +2,15 @@
 
 PYTHON := build/venv/bin/python
 CONFIG := signoff/etavolt.toml
-BENCHES := function sparam noise p1db trim startup input_dc
+BENCHES := function sparam noise p1db trim startup input_dc model logic
 CORNER ?= tt
 
 # a Python with the klayout module, for the layout and its tests
 PYTHON_EXE ?= python3
 export PYTHON_EXE
 
-.PHONY: all venv typical bench pytest signoff test clean trim300 trim300-report layout layout-png crossings
+.PHONY: all venv typical bench pytest signoff test clean trim300 trim300-report layout layout-png crossings \
+	datasheet datasheet-runs datasheet-plots logic flow flow-png records model-params
 
 all: typical
 
@@ -86,6 +87,73 @@ crossings: $(PYTHON) layout
 		done; \
 	done; \
 	exit $$status
+
+# run the benches behind the datasheet's plots, extracted core at the four corners
+# Each run is kept as build/datasheet/BENCH_CORNER, and its log beside it.
+DATASHEET_RUNS := build/datasheet
+DATASHEET_CORNERS := tt slow_cold slow_hot fast_cold
+DATASHEET_CONFIG := bench/datasheet.toml
+
+datasheet-runs: $(PYTHON) layout
+	@mkdir -p $(DATASHEET_RUNS); \
+	status=0; \
+	for corner in $(DATASHEET_CORNERS); do \
+		for bench in sparam noise_sweep startup p1db; do \
+			log=$(DATASHEET_RUNS)/$${bench}_$$corner.log; \
+			echo "== $$bench at $$corner"; \
+			signoff sim -j 1 --out $(DATASHEET_RUNS)/$${bench}_$$corner $(DATASHEET_CONFIG) $$bench --corner $$corner > $$log 2>&1 || status=1; \
+			grep -E "^$$bench $$corner" $$log || { echo "$$bench at $$corner printed no figures, see $$log"; status=1; }; \
+		done; \
+	done; \
+	exit $$status
+
+# draw the datasheet's plots from the last runs and records
+DATASHEET_LABEL ?= make datasheet $(shell date -u +%Y-%m-%d)
+
+datasheet-plots: $(PYTHON)
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || build/venv/bin/pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) -m etavolt.datasheet --runs $(DATASHEET_RUNS) --records build/records --out doc --label "$(DATASHEET_LABEL)"
+
+datasheet: datasheet-runs records
+	$(MAKE) --no-print-directory datasheet-plots
+
+# write the model's long sweeps as CSV records, from its fit at each corner
+# A corner whose model row misses still gets its records, and the status says so.
+RECORDS ?= build/records
+MODEL_OUT ?= build/model
+MODEL_CORNERS := tt slow_cold slow_hot fast_cold
+
+records: $(PYTHON) layout
+	@mkdir -p $(MODEL_OUT); \
+	status=0; \
+	for corner in $(MODEL_CORNERS); do \
+		echo "== model at $$corner"; \
+		signoff sim --out $(MODEL_OUT)/$$corner $(CONFIG) model --corner $$corner > $(MODEL_OUT)/$$corner.log 2>&1 || status=1; \
+		grep -E "^model |^row " $(MODEL_OUT)/$$corner.log || tail -5 $(MODEL_OUT)/$$corner.log; \
+	done; \
+	$(PYTHON) -m etavolt.model_records $(RECORDS) \
+		--params $(foreach corner,$(MODEL_CORNERS),$(MODEL_OUT)/$(corner)/spec/model/$(corner)/etavolt_lna_$(corner).svh) || status=1; \
+	exit $$status
+
+# refit the model's default parameters at tt
+model-params: $(PYTHON) layout
+	signoff sim --out $(MODEL_OUT)/tt $(CONFIG) model --corner tt
+	cp $(MODEL_OUT)/tt/spec/model/tt/etavolt_lna_tt.svh model/etavolt_lna_tt.svh
+
+# run the trim controller's testbench on its RTL, or on NETLIST at gate level
+logic: $(PYTHON)
+	@mkdir -p build/logic
+	$(PYTHON) -m etavolt.logic --dir build/logic $(if $(NETLIST),--netlist $(NETLIST))
+
+# run the trim controller through the kit's stock OpenROAD flow
+FLOW_WORK ?= build/flow
+
+flow:
+	flow/run.sh $(FLOW_WORK)
+
+# write the routed layout picture for the docs
+flow-png: flow
+	$(PYTHON_EXE) flow/png.py $(FLOW_WORK)/results/ihp-sg13g2/trim_ctrl/base/6_final.gds doc/trim_ctrl_layout.png
 
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -v tests

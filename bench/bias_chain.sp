@@ -44,6 +44,11 @@ rrfout rfout 0 50
 * the 1 Tohm shunt from every node, since the follower's reference starves the iref_ef cells.
 .option reltol=1e-4 method=gear gmin=1e-9 rshunt=1e12
 
+* start the operating point near the bias point, as the RF benches do
+* Without it the operating point fails at the slow-HBT, fast-passive, hot crossing. The
+* nodesets are released after the first iteration, so they do not move the result.
+.nodeset v(pbias)={vdd-0.39} v(xbias.base)=0.7 v(iref_cb)=0.84 v(iref_ef)={vdd-0.13}
+
 .control
 
 * solve the operating point at code 1000

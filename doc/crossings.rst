@@ -200,7 +200,7 @@ committed with this note: ``lna_core`` extracted from its drawing
      - 0.73
      - 0.46
      - 0.48
-     - no result
+     - 0.34
      - 0.96
      - 0.67
    * - iref_cb headroom at code 1111 (V)
@@ -208,7 +208,7 @@ committed with this note: ``lna_core`` extracted from its drawing
      - 0.314
      - 0.103
      - 0.075
-     - no result
+     - 0.090
      - 0.320
      - 0.344
 
@@ -219,11 +219,14 @@ NF misses the specification's 5.0 dB at slowhbt_fastrc_hot (5.30 dB), as it
 does at the slow_hot corner (5.33 dB). Both are hot with the slow HBT, and the
 ``nf`` row is on the pending list with the slow_hot figure.
 
-The ``bias_chain`` bench gives no result at slowhbt_fastrc_hot, because its
-operating point does not converge there ("timestep too small"). The bias
-blocks do work at that crossing: the ``startup``, ``bias_loop`` and
-``supply_step`` runs start the core and hold IC1 at 686 uA. The case is on
-the pending list.
+The ``bias_chain`` bench first gave no result at slowhbt_fastrc_hot, because
+its operating point did not converge there ("timestep too small"). The bench
+now starts the operating point from the same nodesets as the RF benches, which
+are released after the first iteration. Its figures at that crossing (0.34 uA
+of start-up draw, 0.090 V of iref_cb headroom and 0.111 us of release) come
+from ``signoff sim -j 1 bench/crossings.toml bias_chain --corner
+slowhbt_fastrc_hot`` on 2026-12-24. The other five crossings and the four
+sign-off corners gave the same figures as before the change.
 
 S21 holds 10 dB at every crossing, at least 10.38 dB, with as little margin
 as at the corners. S22 misses the stretch row's -8 dB everywhere, as at the

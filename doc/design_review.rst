@@ -49,7 +49,13 @@ review of the first cut and follow in a section of their own.
      - high
      - The controller raises ``measure`` SETTLE cycles after each trial word and
        takes only a rising edge of ``verdict_valid`` while ``measure`` is high.
-     - not built yet (trim controller), on the pending list
+       An edge that reached the pin before ``measure`` rose is ignored too
+       (failure note "Verdict edge taken before measure rose").
+     - ``logic`` row: the cases ``held_verdict``, ``early_verdict``,
+       ``verdicts_up_to_measure``, ``double_verdict`` and
+       ``late_double_verdict`` on the RTL, and the same bench on the routed
+       netlist in the ``flow`` bench; the planted fault
+       ``tests/faults/trim_verdict_level.patch``
    * - 5
      - The noise budget left out re, base noise through f/fT and the device
        temperature against a 290 K source. Q1 of 4 units misses 5 dB at
@@ -79,8 +85,11 @@ review of the first cut and follow in a section of their own.
      - A start held high restarts the search one clock after done.
      - medium
      - A search begins on a rising edge of ``start``, and ``done`` and ``trim``
-       hold until the next one.
-     - not built yet (trim controller), on the pending list
+       hold until the next one. The start synchronizer resets to ones, so a
+       start held through a reset does not begin a search either (failure
+       note "Search begun by a start held through reset").
+     - ``logic`` row: the cases ``start_held``, ``start_during_search`` and
+       ``reset_with_start_held``
    * - 10
      - An operating point in the core's zero state makes every verdict read
        low, so the code goes to 1111 and later rows pass at a code production

@@ -190,7 +190,7 @@ PASS.
      - 0 (no other TopMetal2 within 50 um of the ground bar)
 
 The core gain bench (``layout/core_gain.sp``) drives the extracted core alone
-with the inductors of ``bench/fixture.sp``, the pad and bump models, 50 ohm
+with the inductors of ``bench/dut.sp``, the pad and bump models, 50 ohm
 ports, and fixed reference currents of 105 uA and 310 uA, near the trim DAC's
 output at its nominal code 0111. Its row, ``core_peak_gain``, asks only that the
 extracted core still amplify wherever those inductors now centre it. The S21
@@ -225,7 +225,7 @@ rows of the specification are judged on the whole LNA in
      - 534 uA
      - 6110 uA
 
-The bench's inductors are those of ``bench/fixture.sp`` (0.5 nH, 0.4145 nH and
+The bench's inductors are those of ``bench/dut.sp`` (0.5 nH, 0.4145 nH and
 0.9 nH), which were re-centred on the extracted core. Before that, with the
 schematic's 0.548 nH for L_C1, the extracted core peaked near 23.5 GHz,
 because the extracted capacitance of the RF nets is well above the

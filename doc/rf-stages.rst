@@ -13,7 +13,7 @@ their figures are from the schematic with its estimated wire loads and the
 sizes of that design. The section Extracted core gives the values now in the
 design files and the figures of the extracted core. The inductors are the
 bench's ``ind_q10`` model (Q of 10 at 28 GHz) and their values are set in
-``bench/fixture.sp``.
+``bench/dut.sp``.
 
 How the stages work
 -------------------

@@ -3,7 +3,7 @@ Etavolt core gain at 28 GHz, drawn core alone
 .include ../bench/models/ind_q10.sp
 .include ../bench/models/pad_bump.sp
 
-* core with the inductors of bench/fixture.sp and flip-chip ports
+* core with the inductors of bench/dut.sp and flip-chip ports
 xdut rfin emit1 efoot tank emit efoot2 rfout iref_cb iref_ef vdd 0 lna_core
 xle1 emit1 efoot ind_q10 l=0.5n
 xlc1 vcc tank ind_q10 l=0.4145n
