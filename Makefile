@@ -153,7 +153,8 @@ flow:
 
 # write the routed layout picture for the docs
 flow-png: flow
-	$(PYTHON_EXE) flow/png.py $(FLOW_WORK)/results/ihp-sg13g2/trim_ctrl/base/6_final.gds doc/trim_ctrl_layout.png
+	$(PYTHON_EXE) layout/png.py $(FLOW_WORK)/results/ihp-sg13g2/trim_ctrl/base/6_final.gds doc/trim_ctrl_layout.png \
+		--layers $(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp --width 800 --margin 2 --white
 
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -v tests

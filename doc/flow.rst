@@ -19,9 +19,8 @@ used.
 .. image:: trim_ctrl_layout.png
    :width: 70%
 
-The picture is written by ``flow/png.py`` from the final GDS::
-
-    $PYTHON_EXE flow/png.py build/flow/results/ihp-sg13g2/trim_ctrl/base/6_final.gds doc/trim_ctrl_layout.png
+The picture is written by ``make flow-png``, which runs the flow and then
+``layout/png.py`` on the final GDS with the platform's layer colours.
 
 Settings
 --------

@@ -9,6 +9,7 @@ import numpy as np
 
 from .cli import (ArgumentParser, MeasurementError, add_run_options, check_run_options, print_figures, progress,
                   run)
+from .table import check_line_end, parse_row, read_text
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
@@ -438,34 +439,16 @@ def require(figures, names, what):
 
 def read_complex_table(path, names):
     """Frequency and one complex column a name from ngspice wrdata with one scale."""
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise MeasurementError(f"{path}: no such file") from None
-    except UnicodeDecodeError:
-        raise MeasurementError(f"{path}: not a text file") from None
+    text = read_text(path)
     rows = [line.split() for line in text.splitlines() if line.strip()]
-    if not rows:
-        raise MeasurementError(f"{path}: file is empty")
-    if not text.endswith("\n"):
-        raise MeasurementError(f"{path}: last line has no line end, file is truncated")
+    check_line_end(text, path)
 
     # wrdata names a complex vector twice, once for each part
     expected = ["frequency"] + [name for name in names for _ in range(2)]
     if [token.lower() for token in rows[0]] != [name.lower() for name in expected]:
         raise MeasurementError(f"{path}: columns {' '.join(rows[0])}, expected {' '.join(expected)}")
 
-    data = []
-    for number, row in enumerate(rows[1:], start=2):
-        if len(row) != len(expected):
-            raise MeasurementError(f"{path} line {number}: expected {len(expected)} numbers, found {len(row)}")
-        try:
-            values = [float(token) for token in row]
-        except ValueError:
-            raise MeasurementError(f"{path} line {number}: not all numbers") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasurementError(f"{path} line {number}: a value is not finite")
-        data.append(values)
+    data = [parse_row(row, len(expected), path, number, expected) for number, row in enumerate(rows[1:], start=2)]
     if not data:
         raise MeasurementError(f"{path}: no data rows")
     array = np.array(data)
@@ -708,30 +691,14 @@ RESULT_NAMES = ["code", "vdd", "vcc", "temp_c", "freq_hz", "pin_dbm", "icc", "s2
 
 
 def read_results(path, expected):
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise MeasurementError(f"{path}: no such file") from None
+    text = read_text(path)
     lines = text.splitlines()
-    if not lines:
-        raise MeasurementError(f"{path}: file is empty")
-    if not text.endswith("\n"):
-        raise MeasurementError(f"{path}: last line has no line end, file is truncated")
+    check_line_end(text, path)
     names = lines[0].split()
     if names != RESULT_NAMES:
         raise MeasurementError(f"{path}: columns {' '.join(names)}, expected {' '.join(RESULT_NAMES)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        tokens = line.split()
-        if len(tokens) != len(names):
-            raise MeasurementError(f"{path} line {number}: expected {len(names)} numbers, found {len(tokens)}")
-        try:
-            values = [float(token) for token in tokens]
-        except ValueError:
-            raise MeasurementError(f"{path} line {number}: not all numbers") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasurementError(f"{path} line {number}: a value is not finite")
-        rows.append(dict(zip(names, values)))
+    rows = [dict(zip(names, parse_row(line.split(), len(names), path, number, names)))
+            for number, line in enumerate(lines[1:], start=2)]
     if len(rows) != expected:
         raise MeasurementError(f"{path}: {len(rows)} results for {expected} points")
     return rows

@@ -167,6 +167,6 @@ Layout of `lna_core`, 263.7 by 117.2 um, drawn by `layout/lna_core.py`:
 
 ![lna_core layout](lna_core_layout.png)
 
-Layout of the routed trim controller, from `flow/png.py`:
+Layout of the routed trim controller, from `make flow-png`:
 
 ![trim_ctrl layout](trim_ctrl_layout.png)
