@@ -152,6 +152,20 @@ def plot_bias(pyplot, records, out, label):
     finish(pyplot, shape, out / "datasheet_ic1.png", f"model fitted at each corner, {label}")
 
 
+def plot_model_band(pyplot, records, out, label):
+    shape, (gain, noise) = figure(pyplot, 2, width=8.4)
+    for corner in CORNERS:
+        band = read_csv(Path(records) / f"model_band_{corner}.csv", ["freq_ghz", "s21_db", "nf_db"])
+        gain.plot(band["freq_ghz"], band["s21_db"], color=COLOURS[corner], label=corner, linewidth=1)
+        noise.plot(band["freq_ghz"], band["nf_db"], color=COLOURS[corner], linewidth=1)
+    for axis, name in ((gain, "|S21| (dB)"), (noise, "NF (dB)")):
+        shade_band(axis)
+        axis.set_xlabel("frequency (GHz)")
+        axis.set_ylabel(name)
+    gain.legend(fontsize=7)
+    finish(pyplot, shape, out / "datasheet_model_band.png", f"model fitted at each corner, {label}")
+
+
 def main(argv=None):
     parser = ArgumentParser(prog="python -m etavolt.datasheet", description="Draw the datasheet's plots from runs.")
     parser.add_argument("--runs", default="build/datasheet", help="folder of the signoff sim runs")
@@ -170,6 +184,7 @@ def main(argv=None):
     plot_startup(pyplot, options.runs, out, options.label)
     plot_compression(pyplot, options.runs, options.records, out, options.label)
     plot_bias(pyplot, options.records, out, options.label)
+    plot_model_band(pyplot, options.records, out, options.label)
 
 
 if __name__ == "__main__":

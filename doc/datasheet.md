@@ -158,6 +158,12 @@ Start-up of IC1 at code 1000 while both supplies ramp from 0 in 10 us:
 
 ![Start-up](datasheet_startup.png)
 
+S21 and noise figure from 20 to 40 GHz from the model, fitted at each corner.
+The model row compares them with the extracted core only at 28 GHz, where they
+agree within 0.18 dB of S21 at every corner:
+
+![Model S21 and NF](datasheet_model_band.png)
+
 Gain against input power at 28 GHz, the model's curves and the extracted
 core's transient points:
 
