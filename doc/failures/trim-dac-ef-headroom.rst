@@ -94,11 +94,11 @@ that they need.
 Fix
 ---
 
-Not fixed, because the reference belongs to ``ef_stage``. Its drop (R_Er2 and
-the base resistor) must come down by about 0.1 V at slow_hot, for example by
-running Qr2 at a higher current with a smaller R_Er2, or by feeding Qr2's
-base from a separate branch. Widening the core's PMOS diode and every DAC
-cell together would lower their saturation voltage, but it multiplies the gate
-capacitance on pbias and was not tried. The iref_cb
-path, which IC1 and the trim depend on, keeps at least 83 mV at every corner
-and code, and the row ``bias_dac_headroom`` holds it.
+Not fixed. Five changes to the follower's reference, the DAC and the core
+were tried and are described in the failure note "Attempts at the iref_ef
+headroom". The best reaches +0.016 V at tt, -0.079 V at slow_hot and
+-0.048 V at slow_cold, and costs S21 at fast_cold. With IC2 held at 4.7 mA,
+Q2's side of the mirror fixes the reference's voltage, so closing it needs a
+change of the bias architecture. The iref_cb path, which IC1 and the trim
+depend on, keeps at least 83 mV at every corner and code, and the row
+``bias_dac_headroom`` holds it.
