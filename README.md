@@ -104,7 +104,9 @@ The trim controller's rows need no corner of their own:
 | Unknown outputs with the routed netlist, own row | 0 | 0 | flow |
 
 Figures in bold miss their limit. NF at slow_hot is on the pending list with
-its figure and the attempts behind it. Power is bounded at typical only; the
+its figure and the attempts behind it. So is the headroom of the trim DAC's
+iref_ef cells, which leave saturation at the slow corners, where IC2 sags to
+2.8 to 2.9 mA. Power is bounded at typical only; the
 fast corner draws 7.7 mW. The drawn core's own checks are in
 `signoff/lna_core.toml`: DRC clean, LVS match, 386 fF of extracted wiring,
 the kit's LU.b and wide-metal spacing rules measured by `layout/rules.py`, and

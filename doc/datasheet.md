@@ -112,6 +112,11 @@ of the architecture. The row stays on the pending list with that figure. S22
 is a stretch row and misses at tt, slow_cold and fast_cold, and the compression stretch
 row is met at tt (-18.86 dBm), though the slow corners fall below -20 dBm.
 The typical column of the trim rows gives the range of the 20 samples at tt.
+IC2 is 2.8 to 2.9 mA at the slow corners against 4.7 mA at tt, because the
+trim DAC's iref_ef cells leave saturation there and stop following the code.
+Five recorded attempts did not close that without costing S21, and the item
+stays on the pending list. IC1, which sets the match and the trim, is not
+affected.
 
 The model's compression is 0.7 dB optimistic at tt and 1.3 to 2.2 dB
 optimistic at the slow corners, where IC2 is 2.8 to 2.9 mA, because it clips
