@@ -123,10 +123,12 @@ review of the first cut and follow in a section of their own.
        with the extracted circuit. Extraction alone can move S21 by 1.5 dB,
        so a model 0.2 dB from the schematic can be 1.7 dB from the drawn core.
      - medium
-     - Not built yet. The model will be compared with ``etavolt_lna``
-       containing the extracted ``lna_core``, and the stage simulations that
-       give its parameters will carry the extracted node capacitances.
-     - on the pending list with the model
+     - The model bench compares the model with ``etavolt_lna`` containing the
+       extracted ``lna_core`` at the same corner and code, and the schematic
+       stages that give its parameters carry the extracted capacitances on
+       their nodes (see the model note).
+     - ``model`` row at every corner (0.05 to 0.18 dB); the planted fault
+       ``tests/faults/rs_ten_times.patch``
 
 The headroom at slow_cold, which leaves about 0.2 V for each reference's PMOS
 and its degeneration, and the CPU time of the trim row were also checked in the
