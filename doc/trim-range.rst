@@ -147,6 +147,13 @@ seed of the kit's mismatch, and the seeds are the same at both corners. IC1
 before trim is taken at code 0111. The error after trim is IC1 at the end of
 the power-up transient against 520 uA.
 
+The runs below were made while the ``trim`` bench still set the code with the
+search of ``bench/trim_search.sp``. The bench now runs the trim controller's
+RTL through d_cosim and powers up at its code, and the row
+``trim_controller_code`` holds that code equal to the search's on all 60
+samples of the trim row. ``make trim300`` has not been run again with the
+controller in the loop.
+
 Run B is the schematic with estimated wire loads, before the drawn core was
 integrated. It holds ``bias_ptat``, ``trim_dac`` and the search target as
 described in this note, and ``cb_stage``, ``ef_stage`` and the bench
