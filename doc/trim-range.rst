@@ -147,12 +147,10 @@ seed of the kit's mismatch, and the seeds are the same at both corners. IC1
 before trim is taken at code 0111. The error after trim is IC1 at the end of
 the power-up transient against 520 uA.
 
-The runs below were made while the ``trim`` bench still set the code with the
+Runs A to C were made while the ``trim`` bench still set the code with the
 search of ``bench/trim_search.sp``. The bench now runs the trim controller's
-RTL through d_cosim and powers up at its code, and the row
-``trim_controller_code`` holds that code equal to the search's on all 60
-samples of the trim row. ``make trim300`` has not been run again with the
-controller in the loop.
+RTL through d_cosim and powers up at its code, and run D, below the others,
+repeats ``make trim300`` that way.
 
 Run B is the schematic with estimated wire loads, before the drawn core was
 integrated. It holds ``bias_ptat``, ``trim_dac`` and the search target as
@@ -321,6 +319,49 @@ so each seed draws a different sample than in run B.
      - 0
    * - Codes reached (samples)
      - 0111 (1), 1000 (28), 1001 (95), 1010 (122), 1011 (45), 1100 (8),
+       1101 (1)
+     - 0001 (1), 0010 (35), 0011 (130), 0100 (106), 0101 (26), 0110 (2)
+
+Run D is ``make trim300 TRIM_JOBS=7`` on 2026-12-24, on the design as
+committed with this note: the drawn ``lna_core`` extracted with capacitance
+only, the bias blocks as schematic, and the trim controller's RTL setting the
+code through d_cosim in every sample. Each sample also runs the RF benches'
+search, and the controller's code equals the search's in all 600 samples.
+Its IC1 before trim matches run C at fast_cold, whose circuit was the same,
+and differs at slow_cold, where run C's seeds drew on an earlier layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run D, slow_cold
+     - Run D, fast_cold
+   * - IC1 before trim, least and greatest
+     - -16.77% to -0.83%
+     - +2.94% to +22.38%
+   * - IC1 before trim, mean and sigma
+     - -7.94%, 2.64%
+     - +13.71%, 3.22%
+   * - IC1 after trim, least and greatest
+     - -1.19% to +1.93%
+     - -1.95% to +1.93%
+   * - Worst error after trim (sample)
+     - +1.93% (145)
+     - -1.95% (53)
+   * - Samples beyond 2%, beyond 5%
+     - 0, 0
+     - 0, 0
+   * - Samples at 0000 or 1111
+     - 0
+     - 0
+   * - Samples whose controller code differs from the search's
+     - 0
+     - 0
+   * - Failed samples
+     - 0
+     - 0
+   * - Codes reached (samples)
+     - 0111 (1), 1000 (31), 1001 (92), 1010 (121), 1011 (48), 1100 (6),
        1101 (1)
      - 0001 (1), 0010 (35), 0011 (130), 0100 (106), 0101 (26), 0110 (2)
 

@@ -10,7 +10,7 @@ from .trim import NOMINAL_IC1
 
 SAMPLE_FOLDER = re.compile(r"_sample_(\d+)$")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
-NEEDED = ("code", "ic1_ua", "ic1_err_pct", "ic1_pretrim_err_pct")
+NEEDED = ("code", "search_code", "ic1_ua", "ic1_err_pct", "ic1_pretrim_err_pct")
 
 # Limit of the specification, and the goal that leaves room for the tester
 LIMIT_PCT = 5.0
@@ -94,6 +94,7 @@ def summarize(samples, expected):
         "over_limit": sorted(n for n in errors if abs(errors[n]) > LIMIT_PCT),
         "end_codes": sorted(ends),
         "end_over_limit": sorted(n for n in ends if abs(errors[n]) > LIMIT_PCT),
+        "search_differs": sorted(n for n, f in results.items() if f["code"] != f["search_code"]),
         "failures": failures,
     }
 
@@ -110,6 +111,8 @@ def report(name, summary):
         f"  beyond {LIMIT_PCT:g}%: {len(summary['over_limit'])} samples {summary['over_limit'] or ''}".rstrip(),
         f"  at 0000 or 1111: {len(summary['end_codes'])} samples, "
         f"{len(summary['end_over_limit'])} of them beyond {LIMIT_PCT:g}%",
+        f"  controller's code other than the search's: {len(summary['search_differs'])} samples "
+        f"{summary['search_differs'] or ''}".rstrip(),
         "  code  samples",
     ]
     for code in range(16):
@@ -139,6 +142,9 @@ def main(argv=None):
             bad.append(f"{folder}: {len(summary['failures'])} samples failed")
         if summary["over_limit"]:
             bad.append(f"{folder}: {len(summary['over_limit'])} samples beyond {LIMIT_PCT:g}% after trim")
+        if summary["search_differs"]:
+            bad.append(f"{folder}: the controller's code differs from the search's in "
+                       f"{len(summary['search_differs'])} samples")
     if bad:
         raise MeasurementError("; ".join(bad))
 

@@ -7,8 +7,12 @@ from etavolt import trim_range
 from etavolt.cli import MeasurementError, run
 
 
-def write_run(folder, samples):
-    """A signoff run folder holding one command.log a sample, by number: (code, IC1 uA, before %)."""
+def write_run(folder, samples, search_codes=None):
+    """A signoff run folder holding one command.log a sample, by number: (code, IC1 uA, before %).
+
+    The search's code equals the controller's unless search_codes gives it by sample.
+    """
+    search_codes = search_codes or {}
     base = folder / "spec" / "trim"
     (base / "slow_cold").mkdir(parents=True)
     for number, (code, ic1_ua, pretrim) in samples.items():
@@ -18,7 +22,7 @@ def write_run(folder, samples):
         (path / "command.log").write_text(
             f"running the trim search and power-up in {path}\n"
             f"code {code}, IC1 {ic1_ua:.1f} uA\n"
-            f"code = {code}\nic1_ua = {ic1_ua}\nic2_ua = 2300\n"
+            f"code = {code}\nsearch_code = {search_codes.get(number, code)}\nic1_ua = {ic1_ua}\nic2_ua = 2300\n"
             f"ic1_err_pct = {error}\nic1_pretrim_err_pct = {pretrim}\npower_mw = 4.0\n")
     return folder
 
@@ -115,3 +119,20 @@ def test_run_without_samples_fails(tmp_path):
     (tmp_path / "spec" / "trim" / "slow_cold").mkdir(parents=True)
     with pytest.raises(MeasurementError, match="no sample folders"):
         trim_range.find_samples(tmp_path)
+
+
+def test_controller_code_other_than_the_search_is_reported_and_fails(tmp_path, capsys):
+    folder = write_run(tmp_path, SAMPLES, search_codes={2: 10})
+    summary = trim_range.summarize(trim_range.find_samples(folder), 3)
+    assert summary["search_differs"] == [2]
+    message = cli_error(trim_range.main, [folder, "--samples", 3])
+    assert "differs from the search's in 1 samples" in message
+    assert "other than the search's: 1 samples [2]" in capsys.readouterr().out
+
+
+def test_sample_without_the_search_code_fails(tmp_path):
+    folder = write_run(tmp_path, SAMPLES)
+    log = next((folder / "spec" / "trim").glob("*_sample_1")) / "command.log"
+    log.write_text(log.read_text().replace("search_code = 12\n", ""))
+    summary = trim_range.summarize(trim_range.find_samples(folder), 3)
+    assert summary["failures"] == [(1, "no search_code (the run failed)")]

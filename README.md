@@ -170,7 +170,7 @@ Longer runs stay out of CI and are recorded in the design notes:
 
 | Target | What it runs |
 |---|---|
-| `make trim300` | the trim bench with 300 mismatch samples at slow_cold and fast_cold, then the spread, codes and worst error ([trim range](doc/trim-range.rst)) |
+| `make trim300` | the trim bench with 300 mismatch samples at slow_cold and fast_cold, then the spread, codes, worst error and any sample where the controller's code differs from the search's ([trim range](doc/trim-range.rst)) |
 | `make crossings` | the short benches of every block at six crossings of process, supply, temperature and passives ([corner crossings](doc/crossings.rst)) |
 | `make layout-png` | the layout picture in `doc/` |
 | `make records` | the model bench at the four corners, then the model's compression curve, gain and NF from 20 to 40 GHz, and IC1 against temperature and code as CSV in `build/records/` |

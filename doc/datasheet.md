@@ -136,7 +136,8 @@ the RTL and on the routed netlist. These figures are from run B, and the
 [flow note](flow.rst) gives the settings. In the trim bench the controller's
 RTL runs in the loop with the transistors through ngspice's d_cosim at every
 corner and sample of run B, and it set the same code as the RF benches'
-search on all 60 samples.
+search on all 60 samples, and on all 600 samples of `make trim300` (see the
+[trim range note](trim-range.rst)).
 
 ## Curves
 
