@@ -112,7 +112,7 @@ DATASHEET_LABEL ?= make datasheet $(shell date -u +%Y-%m-%d)
 
 datasheet-plots: $(PYTHON)
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || build/venv/bin/pip install --quiet --disable-pip-version-check matplotlib
-	$(PYTHON) -m etavolt.datasheet --runs $(DATASHEET_RUNS) --records build/records --out doc --label "$(DATASHEET_LABEL)"
+	$(PYTHON) -m etavolt.datasheet --runs $(DATASHEET_RUNS) --records $(RECORDS) --out doc --label "$(DATASHEET_LABEL)"
 
 datasheet: datasheet-runs records
 	$(MAKE) --no-print-directory datasheet-plots
