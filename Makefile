@@ -10,7 +10,7 @@ PYTHON_EXE ?= python3
 export PYTHON_EXE
 
 .PHONY: all venv typical bench pytest signoff test clean trim300 trim300-report layout layout-png crossings \
-	datasheet datasheet-runs datasheet-plots logic flow flow-png records model-params
+	datasheet datasheet-runs datasheet-plots logic flow flow-png records model-params grid
 
 all: typical
 
@@ -87,6 +87,28 @@ crossings: $(PYTHON) layout
 		done; \
 	done; \
 	exit $$status
+
+# run sparam and noise over the 27-point PVT grid, extracted core
+# Each corner's three temperatures run side by side in one run folder, and the record's
+# status is nonzero when a point misses a target of the extracted core or has no figure.
+GRID_CONFIG := bench/grid.toml
+GRID_OUT ?= build/grid
+GRID_JOBS ?= 3
+GRID_CORNERS := $(foreach process,ss tt ff,$(foreach supply,1v08 1v2 1v32,$(process)_$(supply)))
+GRID_LABEL ?= make grid $(shell date -u +%Y-%m-%d)
+
+grid: $(PYTHON) layout
+	@mkdir -p $(GRID_OUT); \
+	for corner in $(GRID_CORNERS); do \
+		for bench in sparam noise; do \
+			log=$(GRID_OUT)/$$corner.$$bench.log; \
+			echo "== $$bench at $$corner, -20, 27 and 85 C"; \
+			signoff sim -j $(GRID_JOBS) --out $(GRID_OUT)/$$corner.$$bench $(GRID_CONFIG) $$bench --corner $$corner \
+				--at temp=-20,27,85 > $$log 2>&1 || echo "note: $$bench at $$corner exited non-zero, see $$log"; \
+		done; \
+	done; \
+	$(PYTHON) -m etavolt.grid report $(GRID_OUT) --label "$(GRID_LABEL)" > $(GRID_OUT)/grid.rst; \
+	status=$$?; cat $(GRID_OUT)/grid.rst; exit $$status
 
 # run the benches behind the datasheet's plots, extracted core at the four corners
 # Each run is kept as build/datasheet/BENCH_CORNER, and its log beside it.
