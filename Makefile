@@ -10,7 +10,7 @@ PYTHON_EXE ?= python3
 export PYTHON_EXE
 
 .PHONY: all venv typical bench pytest signoff test clean trim300 trim300-report layout layout-png crossings \
-	datasheet datasheet-runs datasheet-plots logic flow flow-png records model-params grid
+	datasheet datasheet-runs datasheet-plots logic flow flow-png records model-params grid noise-table
 
 all: typical
 
@@ -109,6 +109,13 @@ grid: $(PYTHON) layout
 	done; \
 	$(PYTHON) -m etavolt.grid report $(GRID_OUT) --label "$(GRID_LABEL)" > $(GRID_OUT)/grid.rst; \
 	status=$$?; cat $(GRID_OUT)/grid.rst; exit $$status
+
+# list each instance's part of the noise figure at one corner, as in make noise-table CORNER=slow_hot
+NOISE_TABLE_OUT := build/noise_table
+
+noise-table: $(PYTHON) layout
+	signoff sim --out $(NOISE_TABLE_OUT)/$(CORNER) $(CONFIG) noise --corner $(CORNER)
+	$(PYTHON) -m etavolt.noise_table $(NOISE_TABLE_OUT)/$(CORNER)/spec/noise/$(CORNER) --init $(NOISE_TABLE_OUT)/$(CORNER)/spice
 
 # run the benches behind the datasheet's plots, extracted core at the four corners
 # Each run is kept as build/datasheet/BENCH_CORNER, and its log beside it.
