@@ -2,9 +2,6 @@ Etavolt noise figure across 20 to 40 GHz
 
 .include fixture.sp
 
-.nodeset v(xdut.pbias)={vdd-0.39} v(xdut.xbias.base)=0.7 v(xdut.iref_cb)=0.84
-+ v(xdut.iref_ef)={vdd-0.13}
-
 vdd vdd 0 {vdd}
 vcc vcc 0 {vcc}
 

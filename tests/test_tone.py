@@ -41,6 +41,43 @@ def test_uniform_and_uneven_steps_agree(tmp_path):
     assert gains == pytest.approx([20 * np.log10(4.0)] * 2, abs=2e-3)
 
 
+def write_burst(path, start_cycles=20, tone_cycles=28, tail_cycles=0, settle_cycles=2.5):
+    """A tone that starts after a quiet stretch, with a load envelope that rises as 1 - exp(-t/tau)."""
+    w = 2 * np.pi * F0
+    stop = (start_cycles + tone_cycles + tail_cycles) / F0
+    time = uneven_time(stop, 1 / (100 * F0), seed=3)
+    since = time - start_cycles / F0
+    on = (since >= 0) & (since < tone_cycles / F0)
+    emf = np.where(on, 0.01 * np.sin(w * since), 0.0)
+    envelope = np.where(since >= 0, 1 - np.exp(-np.clip(since, 0, None) * F0 / settle_cycles), 0.0)
+    load = np.where(on, 0.05 * envelope * np.sin(w * since + 0.7), 0.0)
+    return write_wrdata(path, ["time", "v(emf)", "v(out)"], [time, emf, load])
+
+
+def test_window_starts_after_the_envelope_settles(tmp_path, capsys):
+    # The last 20 of 28 cycles start while the envelope is still 4% low, and read 0.04 dB low.
+    path = write_burst(tmp_path / "burst.txt")
+    values = cli_figures(tone.main, [path, *ARGS, "--cycles", 12], capsys)
+    assert values["gain_db"] == pytest.approx(20 * np.log10(10.0), abs=0.005)
+
+    table = tone.read_wrdata(path)
+    grid = np.arange(8 * 64, 28 * 64) / (64 * F0) + 20 / F0
+    old = 20 * np.log10(2 * abs(tone.fundamental(grid, np.interp(grid, table.scale, table.column("v(out)")), F0))
+                        / abs(tone.fundamental(grid, np.interp(grid, table.scale, table.column("v(emf)")), F0)))
+    assert 20 * np.log10(10.0) - old > 0.03
+
+
+def test_window_ends_with_the_tone(tmp_path, capsys):
+    path = write_burst(tmp_path / "burst.txt", tail_cycles=30, settle_cycles=1.0)
+    values = cli_figures(tone.main, [path, *ARGS], capsys)
+    assert values["gain_db"] == pytest.approx(20 * np.log10(10.0), abs=0.01)
+
+
+def test_unsettled_tone(tmp_path):
+    path = write_burst(tmp_path / "slow.txt", settle_cycles=6.0)
+    assert "settled tone" in cli_error(tone.main, [path, *ARGS])
+
+
 def test_too_few_cycles(tmp_path):
     path = write_tone(tmp_path / "short.txt", cycles=15)
     assert "15 cycles" in cli_error(tone.main, [path, *ARGS])
