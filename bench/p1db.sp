@@ -26,7 +26,7 @@ let amplitude = 0
 while const.level_dbm < -3.5
   let const.amplitude = sqrt(8*50*1e-3*10^(const.level_dbm/10))
   alter @vsrc[sin] = [ 0 $&const.amplitude 28e9 0.2n ]
-  tran 1p 1.6n 0 1p
+  tran 1p 1.2n 0 1p
   linearize emf pout
   wrdata tone_{$&const.level_dbm}.txt emf pout
   let const.level_dbm = const.level_dbm + 3

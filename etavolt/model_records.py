@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .cli import ArgumentParser, MeasurementError, progress, run
-from .model import MODEL, defparam_text, read_parameters, run_model
+from .model_run import MODEL, defparam_text, read_parameters, run_model
 
 SMALL_SIGNAL_DBM = -60.0
 COMPRESSION_HZ = 28e9

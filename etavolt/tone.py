@@ -35,6 +35,32 @@ def cycle_grid(time, f0):
     return start + period * np.arange(count)[:, None] + offsets[None, :]
 
 
+def last_cycles(time, f0, cycles):
+    """Uniform grid over the last whole cycles that end at the final time point."""
+    period = 1 / f0
+    start = time[-1] - cycles * period
+    if start < time[0] - 1e-6 * period:
+        raise MeasurementError(
+            f"run holds {(time[-1] - time[0]) / period:.3g} cycles of {f0:g} Hz, "
+            f"{cycles} requested")
+    count = cycles * POINTS_PER_CYCLE
+    return start + np.arange(count) * period / POINTS_PER_CYCLE
+
+
+def tone_phasors(table, f0, source, load, cycles):
+    """Source and load phasors over the last whole cycles of the run."""
+    # The compression sweep takes this window, because near compression the gain keeps falling
+    # as the bias shifts and never settles within a short tone.
+    table.require_scale("time")
+    check_increasing(table)
+    grid = last_cycles(table.scale, f0, cycles)
+    emf = fundamental(grid, np.interp(grid, table.scale, table.column(source)), f0)
+    vload = fundamental(grid, np.interp(grid, table.scale, table.column(load)), f0)
+    if abs(emf) < ZERO_AMPLITUDE:
+        raise MeasurementError(f"{table.path}: source '{source}' has no amplitude at {f0:g} Hz")
+    return emf, vload
+
+
 def settled_blocks(source_rms, gains):
     """Blocks of the settled tone, counted back from the end: (first, last) with first >= last."""
     # the last unbroken run of blocks at full source level
@@ -51,7 +77,7 @@ def settled_blocks(source_rms, gains):
     return settled, last
 
 
-def tone_phasors(table, f0, source, load, cycles):
+def settled_tone_phasors(table, f0, source, load, cycles):
     """Source and load phasors over the settled tone, which must hold at least the given cycles."""
     table.require_scale("time")
     check_increasing(table)
@@ -109,7 +135,7 @@ def main(argv=None):
     check_tone_arguments(parser, args)
 
     table = read_wrdata(args.file)
-    emf, vload = tone_phasors(table, args.f0, args.source, args.load, args.cycles)
+    emf, vload = settled_tone_phasors(table, args.f0, args.source, args.load, args.cycles)
     progress(f"{args.file}: |Vemf| {abs(emf):.4g} V, |Vload| {abs(vload):.4g} V")
     print_figures({"gain_db": float(transducer_gain_db(emf, vload))})
 

@@ -140,16 +140,34 @@ module etavolt_lna #(
     end
   endtask
 
-  // bias: IC1 against code, supply and temperature
+  // bias: IC1 and IC2 against code, supply and temperature
   function real dac_scale(input logic [3:0] code);
     return 1.0 + DAC_W0 * code[0] + DAC_W1 * code[1] + DAC_W2 * code[2] + DAC_W3 * code[3];
   endfunction
 
   function real collector_current(input logic [3:0] code, input real supply, collector_supply, celsius);
-    real shift;
+    real shift, step;
     shift = celsius - TEMP_FIT;
+    step = supply - VDD_FIT;
     return IC1_CODE0 * dac_scale(code) * (1.0 + TC1_IC1 * shift + TC2_IC1 * shift * shift)
-           * (1.0 + KVDD_IC1 * (supply - VDD_FIT) + KVCC_IC1 * (collector_supply - VCC_FIT)) * (1.0 + IC1_SKEW);
+           * (1.0 + KVDD_IC1 * step + KVDD2_IC1 * step * step + KVCC_IC1 * (collector_supply - VCC_FIT))
+           * (1.0 + IC1_SKEW);
+  endfunction
+
+  // The follower's reference has DAC cells of its own, which leave saturation as their
+  // current or VDD rises, so IC2 is quadratic in the iref_cb DAC's step.
+  function real follower_scale(input logic [3:0] code);
+    real step;
+    step = dac_scale(code) - 1.0;
+    return 1.0 + KDAC_IC2 * step + KDAC2_IC2 * step * step;
+  endfunction
+
+  function real follower_current(input logic [3:0] code, input real supply, collector_supply, celsius);
+    real shift, step;
+    shift = celsius - TEMP_FIT;
+    step = supply - VDD_FIT;
+    return IC2_CODE0 * follower_scale(code) * (1.0 + TC1_IC2 * shift + TC2_IC2 * shift * shift)
+           * (1.0 + KVDD_IC2 * step + KVDD2_IC2 * step * step + KVCC_IC2 * (collector_supply - VCC_FIT));
   endfunction
 
   // fundamental gain of a class-A current that clips at zero
@@ -168,6 +186,7 @@ module etavolt_lna #(
     // An unknown trim word gives NaN on every output, so that no comparison downstream passes.
     if ($isunknown(trim)) begin
       icc = $sqrt(-1.0);
+      ic2 = icc;
       s21_re = icc;
       s21_im = icc;
       s21_db = icc;
@@ -179,7 +198,7 @@ module etavolt_lna #(
     // bias point
     ic1 = collector_current(trim, vdd, vcc, temp_c);
     icc = ic1;
-    ic2 = IC2_FIT * ic1 / IC1_RF;
+    ic2 = follower_current(trim, vdd, vcc, temp_c);
     kelvin = temp_c + 273.15;
     thermal_voltage = BOLTZMANN * kelvin / CHARGE;
     gm1 = ic1 / thermal_voltage;

@@ -27,7 +27,7 @@ module etavolt_lna_points;
       $finish(1);
     end
     results = $fopen(results_path, "w");
-    $fdisplay(results, "code vdd vcc temp_c freq_hz pin_dbm icc s21_re s21_im s21_db s22_re s22_im s11_re s11_im nf_db pout_dbm");
+    $fdisplay(results, "code vdd vcc temp_c freq_hz pin_dbm icc ic2 s21_re s21_im s21_db s22_re s22_im s11_re s11_im nf_db pout_dbm");
 
     // evaluate one line at a time: code vdd vcc temp_c freq_hz pin_dbm
     line = 0;
@@ -41,8 +41,8 @@ module etavolt_lna_points;
       end
       trim = code[3:0];
       #1;
-      $fdisplay(results, "%0d %.6g %.6g %.6g %.9g %.6g %.9g %.9g %.9g %.9g %.9g %.9g %.9g %.9g %.9g %.9g",
-                code, vdd, vcc, temp_c, freq_hz, pin_dbm, icc, s21_re, s21_im, s21_db,
+      $fdisplay(results, "%0d %.6g %.6g %.6g %.9g %.6g %.9g %.9g %.9g %.9g %.9g %.9g %.9g %.9g %.9g %.9g %.9g",
+                code, vdd, vcc, temp_c, freq_hz, pin_dbm, icc, dut.ic2, s21_re, s21_im, s21_db,
                 dut.s22_re, dut.s22_im, dut.s11_re, dut.s11_im, nf_db, pout_dbm);
     end
     $fclose(results);
