@@ -14,6 +14,7 @@ rsrc emf pin 50
 rload pout 0 50
 
 .control
+.include start_supplies.sp
 .include trim_search.sp
 
 * run the tone at the code found

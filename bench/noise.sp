@@ -14,6 +14,7 @@ rsrc emf pin 50 temp=-10.15
 rload pout 0 50 noisy=0
 
 .control
+.include start_supplies.sp
 .include trim_search.sp
 
 * noise at 28 GHz at the code found

@@ -11,6 +11,7 @@ rsrc emf pin 50 temp=-10.15
 rload pout 0 50 noisy=0
 
 .control
+.include start_supplies.sp
 .include trim_search.sp
 
 noise v(pout) vsrc lin 81 20e9 40e9

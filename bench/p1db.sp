@@ -12,6 +12,7 @@ rsrc emf pin 50
 rload pout 0 50
 
 .control
+.include start_supplies.sp
 .include trim_search.sp
 
 * step the available power from -40 to -4 dBm

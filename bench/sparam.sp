@@ -11,6 +11,7 @@ vport1 pin 0 dc 0 ac 1 portnum 1 z0 50
 vport2 pout 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
+.include start_supplies.sp
 .include trim_search.sp
 
 * run the sweep at the code found, 50 MHz steps

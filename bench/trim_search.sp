@@ -23,14 +23,6 @@ let ic1_ua = 0
 let ic2_ua = 0
 let ptat_ua = 0
 
-* reach every operating point by a transient start of the supplies
-* A plain op can fail on a mismatch sample at slow_hot, and its own transient fallback then
-* stops on a NaN in the HBTs' self-heating and leaves the core in its zero state. Gear damps
-* the ringing of the bench inductors, which trapezoidal steps keep. The start lasts 60 us,
-* because the sparam figures still move by 0.07 dB after 3 us and no longer move after 60 us.
-option method=gear
-optran 0 0 0 100n 60u 0
-
 * take the corner's conditions before the search moves them
 op
 let const.corner_temp = v(tsense)

@@ -5,8 +5,8 @@ Real-number model
 Etavolt macro for the radio's top-level simulations and for the trim
 controller's testbench. It solves the LNA's small-signal network at one
 frequency, adds the noise of each device at the output, limits the signal by
-the two stages' bias currents, and gives IC1 against the trim word, the
-supplies and the temperature. Every parameter is a real module parameter named
+the two stages' bias currents, and gives IC1 and IC2 against the trim word,
+the supplies and the temperature. Every parameter is a real module parameter named
 after the circuit element that it stands for, and its default comes from
 ``model/etavolt_lna_tt.svh``, which the model bench writes at tt.
 
@@ -42,16 +42,24 @@ beside it. It evaluates once at time 0 and then on every change of an input.
 Equations
 ---------
 
-Bias. IC1 is separable in code, temperature and supply::
+Bias. IC1 and IC2 are each separable in code, temperature and supply::
 
-    icc = IC1_CODE0 * (1 + DAC_W0 b0 + DAC_W1 b1 + DAC_W2 b2 + DAC_W3 b3)
+    x   = DAC_W0 b0 + DAC_W1 b1 + DAC_W2 b2 + DAC_W3 b3
+    icc = IC1_CODE0 * (1 + x)
           * (1 + TC1_IC1 dT + TC2_IC1 dT^2)
-          * (1 + KVDD_IC1 (vdd - VDD_FIT) + KVCC_IC1 (vcc - VCC_FIT))
+          * (1 + KVDD_IC1 dV + KVDD2_IC1 dV^2 + KVCC_IC1 (vcc - VCC_FIT))
           * (1 + IC1_SKEW)
+    ic2 = IC2_CODE0 * (1 + KDAC_IC2 x + KDAC2_IC2 x^2)
+          * (1 + TC1_IC2 dT + TC2_IC2 dT^2)
+          * (1 + KVDD_IC2 dV + KVDD2_IC2 dV^2 + KVCC_IC2 (vcc - VCC_FIT))
 
-with dT = temp_c - TEMP_FIT. IC2 follows IC1 in proportion
-(IC2 = IC2_FIT · icc / IC1_RF), because both mirrors take their reference from
-the same DAC code and PTAT core.
+with dT = temp_c - TEMP_FIT and dV = vdd - VDD_FIT. IC2 has a law of its own,
+because the follower's reference has its own headroom. Its iref_ef cells leave
+saturation as their current or VDD rises (see the trim range note), so IC2
+grows less than the code asks and falls with VDD far faster than IC1: at tt,
+from 1.2 to 1.08 V, IC2 falls by 23% where IC1 falls by 3%. It is quadratic in
+x, the iref_cb DAC's own step from code 0, which holds IC2 at codes 0 to 15
+within 0.5% at tt and 1.9% at slow_cold. ``IC1_SKEW`` scales IC1 only.
 
 Small signal. The network has nine nodes (pin, rfin, emit1, tank, b2, e2,
 emit, rfout, pout) and is solved by nodal analysis with 50 ohm at pin and
@@ -73,7 +81,7 @@ output              R_O from e2 to emit, L_E2 + R_LE2 + (R_E2 \|\| C_F2) to grou
                     C_OUT to rfout, C_PAD + C_RFOUT at rfout, L_BUMP to pout
 =================== =============================================================
 
-Here gm1 = icc/VT and gm2 = IC2/(VT + R_DEG2·IC2), with VT at ``temp_c``.
+Here gm1 = icc/VT and gm2 = ic2/(VT + R_DEG2·ic2), with VT at ``temp_c``.
 R_DEG2 is the resistance in Q2's emitter and base that degenerates its
 transconductance, and R_SB2 holds R_S with Q2's base resistance.
 
@@ -101,7 +109,10 @@ at a time. It first runs the whole LNA, ``etavolt_lna`` with the extracted
 search (``bench/trim_search.sp``), and takes S21 at 28 GHz from an ``sp``
 analysis at the code found. It then runs the blocks at the same corner and
 code, fits the model to them, runs the model in Icarus and prints the
-difference.
+difference. With ``--fit-supply VOLTS`` the blocks run with VDD and VCC at that
+level instead of the corner's, and the model, fitted there, is compared with
+the LNA at the corner's supplies. The bench ``model_supply`` runs it so, with
+the fit at 1.2 V.
 
 The blocks are the schematic ``cb_stage`` and ``ef_stage`` with the extracted
 capacitances placed on their nodes. The bench reads ``design/lna_core.sp`` to
@@ -128,11 +139,12 @@ emit1 and the tank, and the follower's at its input, emit and rfout.
 =============================================== ==========================================================
 Parameter                                       Taken from
 =============================================== ==========================================================
-IC1_CODE0, DAC_W0 to DAC_W3                     operating points of the bias chain and CB stage at codes
-                                                0, 1, 2, 4 and 8 (codes 7 and 15 check the fit)
-TC1_IC1, TC2_IC1                                operating points at -20, 27 and 85 C at the code found
-KVDD_IC1, KVCC_IC1                              operating points at each supply ±0.06 V
-IC1_RF, IC2_FIT, BETA1                          operating point at the corner and code (BETA2 = BETA1)
+IC1_CODE0, DAC_W0 to DAC_W3                     IC1 at codes 0, 1, 2, 4 and 8 (codes 7 and 15 check the fit)
+IC2_CODE0, KDAC_IC2, KDAC2_IC2                  IC2 at the same codes, least squares on x
+TC1_IC1, TC2_IC1, TC1_IC2, TC2_IC2              operating points at -20, 27 and 85 C at the code found
+KVDD_IC1, KVDD2_IC1, KVDD_IC2, KVDD2_IC2        operating points at VDD ±0.06 and ±0.12 V, least squares
+KVCC_IC1, KVCC_IC2                              operating points at VCC ±0.06 V
+BETA1                                           operating point at the code found (BETA2 = BETA1)
 C_DC, C_RFIN                                    CB stage Y between rfin and emit1
 K_E1, C_E1                                      emit1 admittance less C_DC and the L_E1 branch
 A0_1, F_A1                                      transfer from emit1 to the tank, as 1/A = (1 + jf/F)/A0
@@ -147,7 +159,7 @@ L_E1, L_C1, L_E2 and their losses               the fixture's ``ind_q10`` values
 L_BUMP, C_PAD                                   ``pad_bump``
 RB1                                             the kit's model card (rbx + rbi of one unit over 8),
                                                 not fitted
-CODE_FIT, TEMP_FIT, VDD_FIT, VCC_FIT            the corner and the code found, for the records
+CODE_FIT, TEMP_FIT, VDD_FIT, VCC_FIT            the fit's code, temperature and supplies
 =============================================== ==========================================================
 
 Each G + jωC is a weighted least-squares fit over the sweep, with the points
@@ -168,33 +180,66 @@ Figure                  Meaning
 ``ic1_ua``              IC1 in the LNA at the corner and code
 ``ic1_model_ua``        model IC1 at the corner and code
 ``ic1_model_err_pct``   worst model IC1 error over the bias sweep points
+``ie2_ua``              IE2 (Q2's emitter current) in the LNA at the corner and code
+``ie2_model_ua``        model IE2, ic2·(1 + 1/BETA2), at the corner and code
+``ie2_err_pct``         model IE2 less the LNA's, magnitude, in percent of the LNA's
+``ic2_model_err_pct``   worst model IE2 error over the bias sweep points
 ``nf_model_db``         model noise figure at 28 GHz
 ======================= ===================================================================
 
 The specification's row ``model`` holds ``s21_err_db`` to 1 dB at every
-corner.
+corner, with the model fitted at the corner. Two rows of the project's own
+judge the ``model_supply`` bench at tt with VDD and VCC at 1.08 V, off the fit
+at 1.2 V: ``model_off_fit`` holds ``s21_err_db`` to 1 dB and
+``model_ic2_off_fit`` holds ``ie2_err_pct`` to 5%. The second is there because
+S21 moves little with IC2: with IC2 tied to IC1 in proportion, as the model
+had it before, IC2 reads 25% high at that point while S21 errs by only 0.40 dB.
+
+The code is split along the bench's jobs:
+
+============================ ===================================================
+Module                       Job
+============================ ===================================================
+``etavolt/model_netlist.py`` reads the extracted core, the schematics, the
+                             fixture's inductors, the pads and the kit header
+``etavolt/model_decks.py``   writes the whole-LNA and block decks and names the
+                             bias sweep points
+``etavolt/model_fit.py``     reads the block run's tables and fits every
+                             parameter, with the bias laws' equations
+``etavolt/model_run.py``     writes and reads the parameter files and runs the
+                             model in Icarus
+``etavolt/model.py``         the bench, ``python -m etavolt.model``
+============================ ===================================================
 
 Model against transistors
 -------------------------
 
-Run on 2026-12-24 with ``signoff sim --out build/work_model/run_CORNER
-build/work_model/etavolt.toml model --corner CORNER`` (a scratch configuration
-that adds the bench to ``signoff/etavolt.toml``). The noise figure of the
-transistors is from ``signoff sim signoff/etavolt.toml noise --corner CORNER``
-on the same day. Both use the extracted core, and S21 is at 28 GHz.
+Run on 2026-12-24 by ``make records``, which runs ``signoff sim --out
+build/model/CORNER signoff/etavolt.toml model --corner CORNER`` at each corner.
+The noise figure of the transistors is from ``signoff sim signoff/etavolt.toml
+noise --corner CORNER`` on the same day. Both use the extracted core, and S21
+is at 28 GHz. The IC1 and IE2 errors are the worst over the bias sweep points.
 
-=========== ===== ======= ============= ============= ========= ============ ========== ===========
-Corner      Code  IC1 uA  LNA S21 dB    Model S21 dB  Error dB  IC1 error %  LNA NF dB  Model NF dB
-=========== ===== ======= ============= ============= ========= ============ ========== ===========
-tt          6     513.5   16.19         16.36         0.18      0.57         4.49       4.55
-slow_cold   10    422.4   14.88         14.97         0.09      0.51         4.28       4.24
-slow_hot    10    621.3   13.89         13.94         0.05      0.48         5.33       5.33
-fast_cold   3     437.6   15.44         15.60         0.16      0.57         3.71       3.81
-=========== ===== ======= ============= ============= ========= ============ ========== ===========
+=========== ===== ======= ============= ============= ========= ============ ============ ========== ===========
+Corner      Code  IC1 uA  LNA S21 dB    Model S21 dB  Error dB  IC1 error %  IE2 error %  LNA NF dB  Model NF dB
+=========== ===== ======= ============= ============= ========= ============ ============ ========== ===========
+tt          6     513.5   16.18         16.36         0.18      0.57         0.71         4.49       4.55
+slow_cold   10    422.4   14.88         14.97         0.10      0.92         1.90         4.28       4.24
+slow_hot    10    621.3   13.89         13.94         0.06      0.48         1.01         5.33       5.33
+fast_cold   3     437.6   15.43         15.60         0.17      0.57         0.53         3.71       3.81
+=========== ===== ======= ============= ============= ========= ============ ============ ========== ===========
+
+Off the fit, ``signoff sim --out build/runs/model_offfit signoff/etavolt.toml
+model_supply --corner tt --at vdd=1.08 --at vcc=1.08`` on the same day gives
+an S21 error of 0.18 dB (15.82 dB for the LNA, 16.00 dB for the model) and an
+IE2 error of 0.6% (3606 uA for the LNA, 3584 uA for the model). Each run of
+either bench takes 12 to 17 s of CPU time.
 
 The bench was also run once at the crossings of ``bench/crossings.toml``
 (``signoff sim`` with a scratch configuration that includes it and adds the
-bench), where the model is within 0.21 dB of the LNA at every crossing.
+bench), where the model is within 0.21 dB of the LNA at every crossing. These
+crossing runs used the model before IC2 had its own law, when IC2 followed IC1
+in proportion, and were not run again.
 
 ==================== ===== ======= ============ ============= =========
 Crossing             Code  IC1 uA  LNA S21 dB   Model S21 dB  Error dB
@@ -207,15 +252,12 @@ fasthbt_slowrc_cold  8     444.1   15.84        16.01         0.17
 fasthbt_slowrc_hot   8     641.8   16.49        16.70         0.21
 ==================== ===== ======= ============ ============= =========
 
-Each corner's bench takes 3 to 8 s. The IC1 error is the worst over the
-bias sweep points, and the model's IC1 at the corner and code is within
-0.25% of the LNA's.
 
 Across the band the fitted model stays within 0.4 dB of S21 from the two
 stages' measured matrices joined at the tank without the fit, from 20 to
 40 GHz at all four corners (largest 0.39 dB, at 26 GHz at slow_hot). This
 was checked with a Python copy of the model's network on the bench's run
-folders, not by a bench.
+folders, not by a bench, before IC2 had its own law.
 
 The model's compression was compared with the p1db bench (``signoff sim
 signoff/etavolt.toml p1db --corner CORNER``, same day, extracted core). The
@@ -263,9 +305,12 @@ Limits of the model
 
 The model is fitted at one bias point of each stage and holds its
 capacitances and losses fixed, so it follows a change of code, supply or
-temperature through gm1 and gm2 alone. IC1 is fitted over ±0.06 V of supply
-around the corner, so the code record of a 1.08 V corner at 1.2 V
-extrapolates the supply slope. Q1's base resistance for noise is taken from
+temperature through gm1 and gm2 alone. VDD is swept ±0.12 V about the fit, so
+a corner fitted at 1.08 V reaches 1.2 V for its code record, and the supply
+factors are quadratics that should not be taken beyond that span. IC2's code
+and supply factors are fitted apart, at the fit's supply and code, so a
+change of code at another supply takes the product of the two, which leaves
+out the cells' extra loss of headroom there. Q1's base resistance for noise is taken from
 the kit's model card at typical at every corner. The compression clips each
 stage's current at zero and leaves out the follower's earlier bend at low
 IC2, which the table above shows.

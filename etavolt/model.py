@@ -173,6 +173,7 @@ def main(argv=None):
         "ic1_model_err_pct": ic1_error,
         "ie2_ua": lna["ic2_ua"],
         "ie2_model_ua": result["ic2"] * emitter * 1e6,
+        "ie2_err_pct": worst_error_pct([(result["ic2"] * emitter * 1e6, lna["ic2_ua"])]),
         "ic2_model_err_pct": ic2_error,
         "nf_model_db": result["nf_db"],
     })

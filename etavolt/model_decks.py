@@ -99,6 +99,7 @@ vport1 pin 0 dc 0 ac 1 portnum 1 z0 50
 vport2 pout 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
+.include {ROOT / "bench" / "start_supplies.sp"}
 .include {ROOT / "bench" / "trim_search.sp"}
 
 * S21 at the code found

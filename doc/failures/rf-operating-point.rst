@@ -68,3 +68,11 @@ values passed the same command (4.05 mW). No row uses the trim bench at
 slow_hot, and the trim bench at tt, slow_cold and fast_cold, and the sparam and
 noise benches at every corner and crossing, complete. Nodesets in the trim
 bench, as in the RF benches, are the likely fix and were not tried.
+
+Later
+-----
+
+The nodesets did not rule the failure out: on the extracted core a mismatch
+sample at slow_hot lost its operating point again. The RF benches now reach
+every operating point by a transient start of the supplies, and the nodesets
+are gone from them (see "Operating point lost on a mismatch sample").
