@@ -252,7 +252,6 @@ fasthbt_slowrc_cold  8     444.1   15.84        16.01         0.17
 fasthbt_slowrc_hot   8     641.8   16.49        16.70         0.21
 ==================== ===== ======= ============ ============= =========
 
-
 Across the band the fitted model stays within 0.4 dB of S21 from the two
 stages' measured matrices joined at the tank without the fit, from 20 to
 40 GHz at all four corners (largest 0.39 dB, at 26 GHz at slow_hot). This

@@ -32,7 +32,21 @@ falling through the whole tone (11.28 to 11.08 dB over 30 cycles at -10 dBm)
 as the bias shifts, so no window settles. The compression sweep keeps its last
 ten cycles, as before.
 
-With the fix (``signoff sim`` of the function bench, 2026-12-24) the gain is
-16.31 dB at tt (16.28 dB before) and 13.82 dB at slow_hot (13.80 dB before),
-each over 43 to 44 settled cycles, and ``bias_drift_pct`` is 0.024% at tt and
-0.025% at slow_hot. The p1db bench at tt gives -18.86 dBm, as before.
+At fast_cold the envelope overshoots instead: the eighth cycle reads 16.12 dB
+and the tone settles at 15.65 dB, so the old window read 15.71 dB, high.
+
+With the fix (``signoff sim --out build/runs/NAME signoff/etavolt.toml
+function --corner CORNER``, 2026-12-24, into function_tt, function_sc,
+function_sh and function_fc) the figures are as below. The figures before are
+this bench's on commit 3a02632, as the README gives them.
+
+=========== ============ ============ =============== ==================
+Corner      Gain dB      Before dB    Settled cycles  bias_drift_pct
+=========== ============ ============ =============== ==================
+tt          16.31        16.28        44              0.024
+slow_cold   14.86        14.81        40              0.021
+slow_hot    13.82        13.80        44              0.025
+fast_cold   15.65        15.71        40              0.013
+=========== ============ ============ =============== ==================
+
+The p1db bench at tt gives -18.86 dBm, as before.
