@@ -55,7 +55,7 @@ Bias. IC1 and IC2 are each separable in code, temperature and supply::
 
 with dT = temp_c - TEMP_FIT and dV = vdd - VDD_FIT. IC2 has a law of its own,
 because the follower's reference has its own headroom. Its iref_ef cells leave
-saturation as their current or VDD rises (see the trim range note), so IC2
+saturation as their current rises or VDD falls (see the bias loop note), so IC2
 grows less than the code asks and falls with VDD far faster than IC1: at tt,
 from 1.2 to 1.08 V, IC2 falls by 23% where IC1 falls by 3%. It is quadratic in
 x, the iref_cb DAC's own step from code 0, which holds IC2 at codes 0 to 15

@@ -186,7 +186,7 @@ def fit_ef(frequency, y, gm2, elements):
 # with x = DAC_W0 b0 + DAC_W1 b1 + DAC_W2 b2 + DAC_W3 b3 the iref_cb DAC's own step from code 0,
 # and dT, dv and dvcc the temperature and supplies less those of the fit. IC2 takes its own
 # law because the follower's reference has its own headroom: its iref_ef cells leave saturation
-# as their current or VDD rises, so IC2 grows less than the code asks and follows VDD.
+# as their current rises or VDD falls, so IC2 grows less than the code asks and follows VDD.
 
 def temperature_supply_law(currents, corner_temp):
     """TC1, TC2, KVDD, KVDD2 and KVCC of one current from its sweep points, by point name."""

@@ -155,7 +155,7 @@ module etavolt_lna #(
   endfunction
 
   // The follower's reference has DAC cells of its own, which leave saturation as their
-  // current or VDD rises, so IC2 is quadratic in the iref_cb DAC's step.
+  // current rises or VDD falls, so IC2 is quadratic in the iref_cb DAC's step.
   function real follower_scale(input logic [3:0] code);
     real step;
     step = dac_scale(code) - 1.0;

@@ -14,9 +14,9 @@ Cause
 -----
 
 The follower's reference has its own headroom. Its iref_ef cells in the trim
-DAC leave saturation as VDD falls or as their own current rises (see the trim
-range note), so IC2 follows VDD far more than IC1 does and grows less than the
-code asks.
+DAC leave saturation as VDD falls or as their own current rises (see
+"Headroom of the iref_ef output at slow corners"), so IC2 follows VDD far more
+than IC1 does and grows less than the code asks.
 
 Fix
 ---

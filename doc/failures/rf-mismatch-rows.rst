@@ -23,8 +23,8 @@ followed by the bench and options shown.
 Cause
 -----
 
-S21 at the band edges has 0.13 dB of margin at slow_hot and 0.18 dB at
-fast_cold on the nominal run, and mismatch spreads it by about 0.22 dB (one
+S21 has 0.13 dB of margin at 30 GHz at slow_hot and 0.18 dB at 26 GHz at
+fast_cold on the nominal run, where the passband peaks at 27.7 and 29.6 GHz, and mismatch spreads it by about 0.22 dB (one
 sigma over the five samples at either corner). Each sample trims to its own
 code (9 to 11 at slow_hot, 2 to 4 at fast_cold), and IC2 moves with it (2847
 to 2938 uA at slow_hot, 4695 to 5096 uA at fast_cold). NF misses at slow_hot on
