@@ -26,8 +26,13 @@ The RF benches (sparam, noise, function, p1db, noise_sweep) and the model
 bench's whole-LNA deck include ``bench/start_supplies.sp`` ahead of the trim
 search. It sets ``option method=gear`` and ``optran 0 0 0 100n 60u 0``, so
 that every operating point, the search's and each analysis's own, is a 60 us
-transient from 0 V with the supplies at their DC level, through which the
-start-up circuit starts the core as it does at power-up. The nodesets on the
+transient in which every node starts at 0 V and the supplies sit at their DC
+level. The PMOS mirror of the core then starts fully on and can start the
+core without its start-up circuit: with the kick transistor's gate grounded in
+a scratch copy, the noise bench's nominal run at tt still started (4.4853 dB),
+while four of its five mismatch samples at tt were voided by a failed
+transient. This start is therefore no test of the start-up circuit, which the
+startup and bias_chain benches judge. The nodesets on the
 bias nodes (see "Operating point lost at hot corners") were removed from these
 decks, since the start does not need them. The function and p1db benches set
 ``option method=trap`` again before their tone transients. The guard in the
