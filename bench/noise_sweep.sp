@@ -2,9 +2,6 @@ Etavolt noise figure across 20 to 40 GHz
 
 .include fixture.sp
 
-.nodeset v(xdut.pbias)={vdd-0.39} v(xdut.xbias.base)=0.7 v(xdut.iref_cb)=0.84
-+ v(xdut.iref_ef)={vdd-0.13}
-
 vdd vdd 0 {vdd}
 vcc vcc 0 {vcc}
 
@@ -14,6 +11,7 @@ rsrc emf pin 50 temp=-10.15
 rload pout 0 50 noisy=0
 
 .control
+.include start_supplies.sp
 .include trim_search.sp
 
 noise v(pout) vsrc lin 81 20e9 40e9
