@@ -27,6 +27,11 @@ xc_f2 efoot2 vss cap_cmim w=25.82u l=25.82u
 * Sized for 1 GHz rather than the band, where it keeps |S22| and so |delta| low.
 xc_out emit rfout cap_cmim w=40.41u l=40.41u
 
+* emitter shunt, 0.22 pF, resonates L_E2 near the band
+* L_E2 is only 0.2 nH so that its DC resistance stays small beside the follower's own
+* degeneration. Without this capacitor it shunts the emitter and costs about 3 dB of S21.
+xc_e2 emit vss cap_cmim w=12u l=12u
+
 * base feed, 10 kohm to stay off the tank
 xr_b2 iref b2 vss rppd w=0.5u l=19.189u b=0
 
@@ -34,7 +39,7 @@ xr_b2 iref b2 vss rppd w=0.5u l=19.189u b=0
 xqr2 iref ref_base ref_e vss npn13G2 Nx=1
 * 874 ohm, sets IC2 near 4.7 mA at tt against R_O, L_E2 (15.8 ohm) and R_E2
 * Power at tt is 6.9 mW. A larger R_Er2 takes it past the specification's 7.2 mW.
-xr_er2 ref_e vss vss rppd w=2u l=6.473u b=0
+xr_er2 ref_e vss vss rppd w=2u l=3.8u b=0
 * base current drop equal to R_B2's, so the ratio ignores beta
 xr_br2 iref ref_base vss rppd w=0.5u l=266.35u b=0
 xc_ref iref vss cap_cmim w=20u l=20u

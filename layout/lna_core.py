@@ -16,6 +16,7 @@ C_B1 = 32.76
 C_REF1 = 10.0
 C_IN = 18.0
 C_OUT = 40.41
+C_E2 = 12.0
 C_F2 = 25.82
 C_REF2 = 20.0
 C_VDD = 36.0
@@ -27,7 +28,7 @@ R_S = (7.6, 0.5)
 R_O = (80.0, 0.5)
 R_E2 = (40.0, 0.5)
 R_B2 = (0.5, 19.189)
-R_ER2 = (2.0, 6.473)
+R_ER2 = (2.0, 3.8)
 R_BR2 = (0.5, 266.35)
 
 # Bends of the long bias resistors
@@ -436,6 +437,10 @@ box("TopMetal1", emit_stack[0], emit_stack[1], out_upper[0] + 1.0, emit_stack[3]
 label("TopMetal1", "emit", (emit_stack[0] + emit_stack[2]) / 2, 0)
 label("Metal5", "rfout", out_plate[2] - 1.0, 0)
 
+# Hang C_E2 under C_OUT, its top plate on the emit strap and its bottom plate dropped to the ring
+e2_plate, e2_upper = capacitor(C_E2, emit_stack[2] + 1.4, out_plate[1] - GAP - (C_E2 + 1.2))
+require(e2_upper[1] >= emit_stack[1], "C_E2 hangs below the emit strap")
+
 # Land rfin and rfout on TopMetal2 for the bumps
 stack("TopMetal1", "TopMetal2", upper[0] + 1.0, upper[1] + 1.0, upper[2] - 1.0, upper[3] - 1.0)
 box("Metal5", out_plate[2], -6.0, out_plate[2] + 8.0, 6.0)
@@ -472,6 +477,7 @@ RING_BOTTOM = (floor - RING_WIDTH, floor)
 # Tie C_B1's and C_F2's bottom plates to the ring
 box("Metal5", b1_plate[0] + 1.0, RING_BOTTOM[0], b1_plate[2] - 1.0, b1_plate[1])
 box("Metal5", f2_plate[0] + 1.0, RING_BOTTOM[0], f2_plate[2] - 1.0, f2_plate[1])
+box("Metal5", e2_plate[0] + 1.0, RING_BOTTOM[0], e2_plate[2] - 1.0, e2_plate[1])
 
 # Lay substrate ties and the ground ring
 tie(RING_LEFT[0], RING_BOTTOM[0], RING_LEFT[1], TIE_TOP[1])
