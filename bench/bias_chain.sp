@@ -29,12 +29,16 @@ rtrim2 pin2 trim2 1k
 rtrim1 pin1 trim1 1k
 rtrim0 pin0 trim0 1k
 
-* load both DAC outputs with the RF stages
-* The RF nodes sit at their DC levels without the inductors' few ohms, so IC1 here
-* reads about 5% high and is not printed. The reference arrays see their own currents.
+* load both DAC outputs with the RF stages and the benches' inductors
+* The inductors carry ind_q10's DC resistance, as in every RF bench, so the follower's
+* emitter and the iref_ef cells' drain sit where the RF benches put them.
+.include models/ind_q10.sp
 vcb iref_cb load_cb 0
 vef iref_ef load_ef 0
-xlna rfin emit1 emit1 vdd emit emit rfout load_cb load_ef vdd 0 lna_core
+xlna rfin emit1 efoot tank emit efoot2 rfout load_cb load_ef vdd 0 lna_core
+xle1 emit1 efoot ind_q10 l=0.5n
+xlc1 vdd tank ind_q10 l=0.4145n
+xle2 emit efoot2 ind_q10 l=0.2n
 rrfin rfin 0 50
 rrfout rfout 0 50
 
@@ -58,6 +62,7 @@ let ibase_ua = 1e6*@n.xbias.xmp_base.nsg13_lv_pmos[ids]
 let icore_ua = 1e6*(i(vcore) + i(vdac) - i(vcb) - i(vef))
 let iref_cb_ua = 1e6*i(vcb)
 let iref_ef_ua = 1e6*i(vef)
+let ic2_ua = 1e6*l.xle2.l1#branch
 let istart_ua = 1e6*i(vcore) - iptat_ua - ibase_ua
 let vbe_core = v(xbias.base)
 let vds_core = v(vdd) - v(xbias.base)
@@ -70,10 +75,10 @@ let vdsat_cb = @n.xdac.xmcb_base.nsg13_lv_pmos[vdss]
 let vdsat_ef = @n.xdac.xmef_base.nsg13_lv_pmos[vdss]
 let margin_core = vds_core - vdsat_core
 let margin_cb = vds_cb - vdsat_cb
-let margin_ef = vds_ef - vdsat_ef
-print iptat_ua ibase_ua icore_ua iref_cb_ua iref_ef_ua istart_ua
+let margin_ef_mid = vds_ef - vdsat_ef
+print iptat_ua ibase_ua icore_ua iref_cb_ua iref_ef_ua ic2_ua istart_ua
 print vbe_core vds_core vsg_pbias vbc_q2
-print vds_cb vdsat_cb margin_cb vds_ef vdsat_ef margin_ef vdsat_core margin_core
+print vds_cb vdsat_cb margin_cb vds_ef vdsat_ef margin_ef_mid vdsat_core margin_core
 set iref_cb_op = $&iref_cb_ua
 set icore_op = $&icore_ua
 
@@ -100,11 +105,12 @@ reset
 op
 let iref_cb_hi_ua = 1e6*i(vcb)
 let iref_ef_hi_ua = 1e6*i(vef)
+let ic2_hi_ua = 1e6*l.xle2.l1#branch
 let vds_cb_hi = v(vdd) - v(iref_cb)
 let vds_ef_hi = v(vdd) - v(iref_ef)
 let margin_cb_hi = vds_cb_hi - @n.xdac.xmcb_base.nsg13_lv_pmos[vdss]
 let margin_ef_hi = vds_ef_hi - @n.xdac.xmef_base.nsg13_lv_pmos[vdss]
-print iref_cb_hi_ua iref_ef_hi_ua vds_cb_hi margin_cb_hi vds_ef_hi margin_ef_hi
+print iref_cb_hi_ua iref_ef_hi_ua ic2_hi_ua vds_cb_hi margin_cb_hi vds_ef_hi margin_ef_hi
 
 * ramp the supply at code 1000
 alterparam b2=0
