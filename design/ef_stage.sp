@@ -27,10 +27,10 @@ xc_f2 efoot2 vss cap_cmim w=25.82u l=25.82u
 * Sized for 1 GHz rather than the band, where it keeps |S22| and so |delta| low.
 xc_out emit rfout cap_cmim w=40.41u l=40.41u
 
-* emitter shunt, 0.22 pF, resonates L_E2 near the band
+* emitter shunt, 0.15 pF, resonates L_E2 with the node's wiring near the band
 * L_E2 is only 0.2 nH so that its DC resistance stays small beside the follower's own
 * degeneration. Without this capacitor it shunts the emitter and costs about 3 dB of S21.
-xc_e2 emit vss cap_cmim w=12u l=12u
+xc_e2 emit vss cap_cmim w=10u l=10u
 
 * base feed, 10 kohm to stay off the tank
 xr_b2 iref b2 vss rppd w=0.5u l=19.189u b=0
