@@ -10,27 +10,30 @@ xc_in tank b2_in cap_cmim w=18u l=18u
 * can grow, and its loss widens the passband. It costs about 0.1 dB of NF against 10 ohm.
 xr_s b2_in b2 vss rppd w=7.6u l=0.5u b=0
 
-* Q2, three units at 1.57 mA, at a higher density than Qr2 for fT
+* Q2, two units at 1.8 mA, near the peak of fT
+* Two units rather than three put less capacitance on the tank and raise fT, which shrinks the
+* negative output resistance that the tank's inductive side puts on the emitter above the band.
 xq2_1  vdd b2 e2 vss npn13G2 Nx=1
 xq2_2  vdd b2 e2 vss npn13G2 Nx=1
-xq2_3  vdd b2 e2 vss npn13G2 Nx=1
 
-* R_O, 2.5 ohm, keeps the output resistance positive against the tank's inductive source
-* R_S now damps that source, so R_O can be small, which gives about 1 dB more S21 than 8.3 ohm.
-xr_o e2 emit vss rppd w=80u l=0.5u b=0
+* R_O, 9 ohm, keeps the output resistance positive against the tank's inductive source
+* With no wiring on the follower's base the tank resonates near 35 GHz, where 9 ohm is the least
+* that holds K above 1.3. It costs about 1 dB of S21 against 2.5 ohm.
+xr_o e2 emit vss rppd w=22u l=0.5u b=0
 
 * emitter foot, 5 ohm, and bypass
 xr_e2 efoot2 vss vss rppd w=40u l=0.5u b=0
 xc_f2 efoot2 vss cap_cmim w=25.82u l=25.82u
 
-* output coupling, 2.45 pF in series with the pad
-* Sized for 1 GHz rather than the band, where it keeps |S22| and so |delta| low.
-xc_out emit rfout cap_cmim w=40.41u l=40.41u
+* output coupling, 3.46 pF in series with the pad
+* Sized for 1 GHz rather than the band. L_E2 all but shorts the emitter there, so C_OUT's
+* reactance sets |S22| and with it |delta|.
+xc_out emit rfout cap_cmim w=48u l=48u
 
-* emitter shunt, 0.15 pF, resonates L_E2 with the node's wiring near the band
+* emitter shunt, 0.12 pF, resonates L_E2 with the node's wiring near the band
 * L_E2 is only 0.2 nH so that its DC resistance stays small beside the follower's own
 * degeneration. Without this capacitor it shunts the emitter and costs about 3 dB of S21.
-xc_e2 emit vss cap_cmim w=10u l=10u
+xc_e2 emit vss cap_cmim w=9u l=9u
 
 * base feed, 10 kohm to stay off the tank
 xr_b2 iref b2 vss rppd w=0.5u l=19.189u b=0

@@ -8,15 +8,15 @@ from pathlib import Path
 # Unit counts, cap_cmim sides and rppd (w, l), as in design/cb_stage.sp and design/ef_stage.sp (um)
 Q1_UNITS = 8
 QR1_UNITS = 4
-Q2_UNITS = 3
+Q2_UNITS = 2
 QR2_UNITS = 1
 C_DC = 12.0
 C_F1 = 25.82
 C_B1 = 32.76
 C_REF1 = 10.0
 C_IN = 18.0
-C_OUT = 40.41
-C_E2 = 10.0
+C_OUT = 48.0
+C_E2 = 9.0
 C_F2 = 25.82
 C_REF2 = 20.0
 C_VDD = 36.0
@@ -25,7 +25,7 @@ R_ER1 = (1.0, 12.618)
 R_B1 = (1.0, 7.468)
 R_BR1 = (1.0, 38.421)
 R_S = (7.6, 0.5)
-R_O = (80.0, 0.5)
+R_O = (22.0, 0.5)
 R_E2 = (40.0, 0.5)
 R_B2 = (0.5, 19.189)
 R_ER2 = (2.0, 3.8)
@@ -432,14 +432,20 @@ stack("Metal1", "Metal4", ro_in[0] - 1.6, ro_in[1], ro_in[0] - 0.2, ro_in[3])
 box("Metal1", ro_out[0], ro_out[1], ro_out[2] + 2.3, ro_out[3])
 emit_stack = (ro_out[0] + 0.2, ro_out[1], ro_out[2] + 2.3, ro_out[3])
 stack("Metal1", "TopMetal1", *emit_stack)
-out_plate, out_upper = capacitor(C_OUT, emit_stack[2] + 1.4, -(C_OUT + 1.2) / 2)
+# Keep C_OUT's plate clear of C_VDD's where they overlap in height
+out_x = emit_stack[2] + 1.4
+if (C_OUT + 1.2) / 2 > vdd_plate[1]:
+    out_x = max(out_x, vdd_plate[2] + GAP)
+out_plate, out_upper = capacitor(C_OUT, out_x, -(C_OUT + 1.2) / 2)
 box("TopMetal1", emit_stack[0], emit_stack[1], out_upper[0] + 1.0, emit_stack[3])
 label("TopMetal1", "emit", (emit_stack[0] + emit_stack[2]) / 2, 0)
 label("Metal5", "rfout", out_plate[2] - 1.0, 0)
 
-# Hang C_E2 under C_OUT, its top plate on the emit strap and its bottom plate dropped to the ring
-e2_plate, e2_upper = capacitor(C_E2, emit_stack[2] + 1.4, out_plate[1] - GAP - (C_E2 + 1.2))
-require(e2_upper[1] >= emit_stack[1], "C_E2 hangs below the emit strap")
+# Hang C_E2 under C_OUT, its top plate reached by the emit strap and its bottom plate dropped to the ring
+e2_plate, e2_upper = capacitor(C_E2, out_x, out_plate[1] - GAP - (C_E2 + 1.2))
+if e2_upper[1] < emit_stack[1]:
+    box("TopMetal1", emit_stack[0], e2_upper[1], emit_stack[2], emit_stack[1])
+    box("TopMetal1", emit_stack[0], e2_upper[1], e2_upper[0] + 1.0, e2_upper[3])
 
 # Land rfin and rfout on TopMetal2 for the bumps
 stack("TopMetal1", "TopMetal2", upper[0] + 1.0, upper[1] + 1.0, upper[2] - 1.0, upper[3] - 1.0)
