@@ -16,10 +16,11 @@ xr_s b2_in b2 vss rppd w=7.6u l=0.5u b=0
 xq2_1  vdd b2 e2 vss npn13G2 Nx=1
 xq2_2  vdd b2 e2 vss npn13G2 Nx=1
 
-* R_O, 9 ohm, keeps the output resistance positive against the tank's inductive source
-* With no wiring on the follower's base the tank resonates near 35 GHz, where 9 ohm is the least
-* that holds K above 1.3. It costs about 1 dB of S21 against 2.5 ohm.
-xr_o e2 emit vss rppd w=22u l=0.5u b=0
+* R_O, 11 ohm, keeps the output resistance positive against the tank's inductive source
+* With little wiring on the follower's base, the tank's inductive side drives the emitter's
+* output resistance negative above the band. 11 ohm holds K above 1.3 there, and costs about
+* 1.3 dB of S21 against 2.5 ohm.
+xr_o e2 emit vss rppd w=18u l=0.5u b=0
 
 * emitter foot, 5 ohm, and bypass
 xr_e2 efoot2 vss vss rppd w=40u l=0.5u b=0
