@@ -10,7 +10,7 @@ xc_in tank b2_in cap_cmim w=18u l=18u
 * can grow, and its loss widens the passband. It costs about 0.1 dB of NF against 10 ohm.
 xr_s b2_in b2 vss rppd w=7.6u l=0.5u b=0
 
-* Q2, two units at 1.8 mA, near the peak of fT
+* Q2, two units at 1.6 mA, nearer the peak of fT
 * Two units rather than three put less capacitance on the tank and raise fT, which shrinks the
 * negative output resistance that the tank's inductive side puts on the emitter above the band.
 xq2_1  vdd b2 e2 vss npn13G2 Nx=1
@@ -18,8 +18,8 @@ xq2_2  vdd b2 e2 vss npn13G2 Nx=1
 
 * R_O, 11 ohm, keeps the output resistance positive against the tank's inductive source
 * With little wiring on the follower's base, the tank's inductive side drives the emitter's
-* output resistance negative above the band. 11 ohm holds K above 1.3 there, and costs about
-* 1.3 dB of S21 against 2.5 ohm.
+* output resistance negative above the band. R_O is sized for that case rather than for gain,
+* and costs about 1.4 dB of peak S21 against 2.5 ohm.
 xr_o e2 emit vss rppd w=18u l=0.5u b=0
 
 * emitter foot, 5 ohm, and bypass
@@ -41,8 +41,9 @@ xr_b2 iref b2 vss rppd w=0.5u l=19.189u b=0
 
 * reference, one unit at 0.3 mA
 xqr2 iref ref_base ref_e vss npn13G2 Nx=1
-* 874 ohm, sets IC2 near 4.7 mA at tt against R_O, L_E2 (15.8 ohm) and R_E2
-* Power at tt is 6.9 mW. A larger R_Er2 takes it past the specification's 7.2 mW.
+* 526 ohm, sets IC2 near 3.1 mA at tt against R_O, L_E2 (3.5 ohm in the benches) and R_E2
+* IC2 buys little gain, so it is held low. Every drop under Q2 also sits on the iref_ef
+* cells' drain, which keeps about 40 mV above saturation at tt.
 xr_er2 ref_e vss vss rppd w=2u l=3.8u b=0
 * base current drop equal to R_B2's, so the ratio ignores beta
 xr_br2 iref ref_base vss rppd w=0.5u l=266.35u b=0

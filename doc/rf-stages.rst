@@ -589,3 +589,221 @@ still miss:
   fast_cold (-11.2 dB) and fast_hot_lv (-11.6 dB). K holds 1.3
   everywhere. |delta| holds 0.9 everywhere.
 * The S22 stretch row (-8 dB) misses everywhere except slow_hot.
+
+Follower bias
+-------------
+
+The follower's current (IC2) is set by a degenerated mirror from the trim
+DAC's iref_ef output. With the cells in saturation, the mirror gives
+
+.. code-block:: text
+
+   V(iref_ef) = VBE(Qr2) + Iref R_Er2 + IB(Qr2) R_BR2
+              = VBE(Q2) + IE2 (R_O + R_LE2 + R_E2) + IB(Q2) R_B2
+
+where R_LE2 is the DC resistance of L_E2. The second line fixes the cells'
+drain for a given IC2, so the iref_ef cells stay saturated only while Q2's VBE
+and the drops under and beside it fit below VDD less the cells' saturation
+voltage (about 0.12 V at tt). Two rules follow. IC2 must not rest on the bench
+inductor, whose ``ind_q10`` model carries its 28 GHz loss at DC, and more
+drop on chip only raises the cells' drain.
+
+The follower therefore uses a small L_E2 and a moderate IC2:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Value
+     - Reason
+   * - L_E2
+     - 0.2 nH (3.5 ohm at DC in ``ind_q10``)
+     - its DC share stays small beside about 40 ohm of other degeneration (R_O, R_E2, R_B2 over beta, VT/IC2)
+   * - Q2
+     - two units at about 1.6 mA
+     - less capacitance on the tank and a higher fT than three units
+   * - R_Er2
+     - 526 ohm (2 by 3.8 um)
+     - sets IC2 near 3.1 mA at tt
+   * - R_O
+     - 11 ohm (18 by 0.5 um)
+     - holds K with little wiring on the follower's base
+   * - C_E2
+     - 0.12 pF (9 um), emit to vss
+     - resonates L_E2 with the emit node's wiring near the band
+   * - C_OUT
+     - 3.46 pF (48 um)
+     - L_E2 all but shorts the emitter at 1 GHz, so C_OUT sets \|S22\| and \|delta\| there
+
+R_S, R_B2, R_BR2, R_E2, C_IN and the trim DAC are unchanged. C_E2 is a new
+device in ``ef_stage`` and is drawn under C_OUT, its top plate on the emit
+strap and its bottom plate tied to the ground ring.
+
+A 0.2 nH inductor shunts the emitter with 35 ohm at 28 GHz, where the
+follower's output impedance is inductive (the tank's impedance times jf/fT).
+Without C_E2 the pair cost about 3.6 dB of peak S21 on the earlier sizes. With the tank's
+inductive side driving the emitter's output resistance negative above the
+band, the core with no wiring on the follower's base also needs R_O of about
+11 ohm, and the second and third Q2 units were dropped for the same reason
+(see the failure notes "Output gain with a 0.2 nH L_E2" and "Stability with
+no wiring on the follower's base").
+
+Headroom of the iref_ef cells
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The bias_chain bench loads both DAC outputs with ``lna_core`` and the three
+bench inductors (``ind_q10``), so the cells' drain sits where the RF benches
+put it. The margin is the base cell's drain-source voltage above its
+saturation voltage. Every figure below is from ``signoff sim -j 1 --out DIR
+signoff/etavolt.toml bias_chain --corner CORNER`` on the extracted core,
+run on 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - margin_ef_mid, code 1000 (V)
+     - 0.041
+     - -0.040
+     - -0.087
+     - 0.198
+   * - margin_ef_hi, code 1111 (V)
+     - 0.001
+     - -0.054
+     - -0.098
+     - 0.165
+   * - iref_ef at code 1000 (uA)
+     - 304.0
+     - 199.5
+     - 243.5
+     - 295.6
+   * - IC2 at code 1000 (mA)
+     - 3.30
+     - 2.09
+     - 2.40
+     - 3.55
+   * - margin_cb_hi, code 1111 (V)
+     - 0.209
+     - 0.084
+     - 0.102
+     - 0.318
+
+The row ``bias_dac_headroom_ef`` holds margin_ef_mid at or above 0 V at tt and
+fast_cold. At 1.08 V and -20 C with slow HBTs, VBE(Q2) alone leaves the cells
+too little, whatever their size, so the slow corners and code 1111 are printed
+by stretch rows. There the cells sag until the reference fits under them, and
+IC2 droops by a bounded amount: the trimmed IC2 in the sparam bench is 2.17 mA
+at slow_cold and 2.46 mA at slow_hot, against 3.13 mA at tt.
+
+Inductors with little DC resistance
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+``bench/models/ind_lowdc.sp`` has ``ind_q10``'s impedance at 28 GHz and a
+tenth of its DC resistance. A DC resistor of 0.01 of 2 pi 28 GHz L sits in
+series with 0.91 L and a loss branch (0.18 of 2 pi 28 GHz L in parallel with
+0.18 L) whose corner is at 28 GHz. The ``inductor_dc`` bench checks the model
+against ``ind_q10`` and then runs the production trim search at 27 C and
+1.2 V twice on the same sample: first with ``ind_lowdc`` in place of all
+three inductors, then with the DC resistors raised to ``ind_q10``'s, which at
+DC is ``ind_q10`` itself. From ``signoff sim -j 1 --out DIR
+signoff/etavolt.toml inductor_dc --corner tt``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Row
+   * - Real and imaginary error at 28 GHz (%)
+     - 1e-7 and -1e-8
+     - ind_lowdc_real, ind_lowdc_imag (within 1%)
+   * - DC resistance against ind_q10's
+     - 0.100
+     - ind_lowdc_dc
+   * - Code found, ind_lowdc and ind_q10
+     - 0101 and 0110
+     -
+   * - IC2, ind_lowdc and ind_q10 (mA)
+     - 3.18 and 3.13
+     -
+   * - ic2_lowdc_shift_pct (%)
+     - 1.74
+     - ic2_inductor_dc (within 10%)
+   * - power_lowdc_mw (mW)
+     - 5.07
+     - power_inductor_dc (at most 7.2)
+
+The search stops one code lower with ``ind_lowdc``, because L_E1's smaller
+drop raises IC1. That step takes about 2.7% off IC2 and hides part of the
+inductor's own effect, so the row is judged on the code that each set of
+inductors trims to, as a part on the tester would be. The trim bench gives 5.01 mW at tt with
+``ind_q10`` (``signoff sim -j 1 --samples 0 --out DIR signoff/etavolt.toml
+trim --corner tt``).
+
+RF figures with this bias
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+L_C1 and the input stage were left as centred on the drawn core of the
+earlier sizes, so on today's extraction the passband peaks at 29.6 GHz at tt
+and S21 at the band edges misses the specification everywhere. The figures
+are from ``signoff sim -j 1 --out DIR signoff/etavolt.toml sparam --corner
+CORNER`` (extracted) and the same with ``--schematic`` (no wiring), and NF
+from the noise bench, all on 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - S21, least from 26 to 30 GHz (dB)
+     - 6.50
+     - 6.43
+     - 6.66
+     - 6.09
+   * - S11, greatest (dB)
+     - -12.70
+     - -14.22
+     - -13.84
+     - -11.34
+   * - S22, greatest (dB)
+     - -8.28
+     - -10.51
+     - -10.48
+     - -7.05
+   * - K, least from 1 to 60 GHz
+     - 6.83
+     - 8.82
+     - 8.28
+     - 6.12
+   * - \|delta\|, greatest
+     - 0.853
+     - 0.831
+     - 0.832
+     - 0.873
+   * - NF at 28 GHz (dB)
+     - 4.58
+     - 4.39
+     - 5.43
+     - 3.83
+   * - K with no wiring (``--schematic``)
+     - 2.08
+     - 4.28
+     - 3.95
+     - 0.77
+   * - IC2 after trim (mA)
+     - 3.13
+     - 2.17
+     - 2.46
+     - 3.02
+
+With no wiring and today's L_C1, the tank resonates near 45 GHz at fast_cold,
+where K falls to 0.77 at 45 GHz. The failure note "S21 on the drawn core with
+the new follower bias" records the attempts and the figures with L_C1
+re-centred.

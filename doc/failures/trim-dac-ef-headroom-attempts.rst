@@ -324,9 +324,10 @@ row, attempt 1 is the best, with -0.045 V, -0.107 V, -0.067 V and
 Fix
 ---
 
-Not fixed. The cells need about 0.08 V more at slow_hot than attempt 3 gives,
-without R_B2's load on the tank, and the bound above shows that no resistor
-in ``ef_stage`` holds that much. Closing it needs a change of the bias
-architecture, for example a lower IC2, or a follower reference whose voltage
-does not sit on the DAC's drain. Neither was tried. Attempt 1 can be kept as a
-small gain that costs nothing, once R_E2 is redrawn in the layout.
+The later change of the bias architecture lowered IC2 and the inductor's DC
+share instead of the reference's drops: L_E2 of 0.2 nH, two Q2 units and IC2
+near 3.1 mA at tt. margin_ef_mid is then 0.041 V at tt and 0.198 V at
+fast_cold, and the failure note "Headroom of the iref_ef output at slow
+corners" gives the figures at every corner. R_E2 was kept at 5 ohm, because
+attempt 1's gain is small and R_E2 helps hold IC2 when the inductor's DC
+resistance changes.

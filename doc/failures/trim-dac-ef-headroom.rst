@@ -94,11 +94,40 @@ that they need.
 Fix
 ---
 
-Not fixed. Five changes to the follower's reference, the DAC and the core
-were tried and are described in the failure note "Attempts at the iref_ef
-headroom". The best reaches +0.016 V at tt, -0.079 V at slow_hot and
--0.048 V at slow_cold, and costs S21 at fast_cold. With IC2 held at 4.7 mA,
-Q2's side of the mirror fixes the reference's voltage, so closing it needs a
-change of the bias architecture. The iref_cb path, which IC1 and the trim
-depend on, keeps at least 83 mV at every corner and code, and the row
-``bias_dac_headroom`` holds it.
+Fixed at tt and fast_cold, and bounded at the slow corners. The five changes
+described in the failure note "Attempts at the iref_ef headroom" held IC2 at
+4.7 mA and could not close it. The follower now runs with L_E2 of 0.2 nH
+(3.5 ohm at DC in the bench instead of 15.8 ohm), two Q2 units and IC2 near
+3.1 mA at tt, so the drops under Q2 are smaller, and the bias_chain bench
+loads the DAC through the bench inductors. The section Follower bias of the RF
+stages note gives the sizes. From ``signoff sim -j 1 --out DIR
+signoff/etavolt.toml bias_chain --corner CORNER`` on 2026-12-24:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - margin_ef_mid at code 1000 (V)
+     - 0.041
+     - -0.087
+     - -0.040
+     - 0.198
+   * - margin_ef_hi at code 1111 (V)
+     - 0.001
+     - -0.098
+     - -0.054
+     - 0.165
+   * - iref_ef at code 1000 (uA)
+     - 304.0
+     - 243.5
+     - 199.5
+     - 295.6
+
+The row ``bias_dac_headroom_ef`` holds margin_ef_mid at tt and fast_cold. At
+1.08 V, VBE(Q2) alone leaves the cells too little at any size, so the slow
+corners and code 1111 are printed by stretch rows, and IC2 after trim is
+2.17 mA at slow_cold and 2.46 mA at slow_hot in the sparam bench.
