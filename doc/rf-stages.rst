@@ -590,6 +590,9 @@ still miss:
   everywhere. |delta| holds 0.9 everywhere.
 * The S22 stretch row (-8 dB) misses everywhere except slow_hot.
 
+The follower's sizes and the figures in this section predate the change of
+its bias and output network, which the next section describes.
+
 Follower bias
 -------------
 
