@@ -2,45 +2,166 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
-# Unit counts, cap_cmim sides and rppd (w, l), as in design/cb_stage.sp and design/ef_stage.sp (um)
-Q1_UNITS = 8
-QR1_UNITS = 4
-Q2_UNITS = 3
-QR2_UNITS = 1
-C_DC = 12.0
-C_F1 = 25.82
-C_B1 = 32.76
-C_REF1 = 10.0
-C_IN = 18.0
-C_OUT = 40.41
-C_F2 = 25.82
-C_REF2 = 20.0
-C_VDD = 36.0
-R_E1 = (4.0, 1.367)
-R_ER1 = (1.0, 12.618)
-R_B1 = (1.0, 7.468)
-R_BR1 = (1.0, 38.421)
-R_S = (7.6, 0.5)
-R_O = (80.0, 0.5)
-R_E2 = (40.0, 0.5)
-R_B2 = (0.5, 19.189)
-R_ER2 = (2.0, 6.473)
-R_BR2 = (0.5, 266.35)
+SCHEMATICS = [("cb_stage", Path("design/cb_stage.sp")), ("ef_stage", Path("design/ef_stage.sp"))]
 
-# Bends of the long bias resistors
-R_BR1_BENDS = 1
-R_B2_BENDS = 1
-R_BR2_BENDS = 5
+# Devices that the floorplan draws, by instance name with any _N suffix taken off
+DRAWN = {
+    "cb_stage": {"xc_dc": "cap_cmim", "xq1": "npn13G2", "xr_e1": "rppd", "xc_f1": "cap_cmim", "xr_b1": "rppd",
+                 "xc_b1": "cap_cmim", "xqr1": "npn13G2", "xr_er1": "rppd", "xr_br1": "rppd", "xc_ref": "cap_cmim"},
+    "ef_stage": {"xc_in": "cap_cmim", "xr_s": "rppd", "xq2": "npn13G2", "xr_o": "rppd", "xr_e2": "rppd",
+                 "xc_f2": "cap_cmim", "xc_out": "cap_cmim", "xr_b2": "rppd", "xqr2": "npn13G2", "xr_er2": "rppd",
+                 "xr_br2": "rppd", "xc_ref": "cap_cmim", "xc_vdd": "cap_cmim"},
+}
+SIZES = {"npn13G2": ["nx"], "rppd": ["w", "l", "b"], "cap_cmim": ["w", "l"]}
+UNITS = {"u": 1.0, "n": 1e-3, "m": 1e3, "": 1.0}
+
+
+def fail(message):
+    raise SystemExit(f"error: {message}")
+
+
+def number(text, where):
+    found = re.fullmatch(r"([0-9]*\.?[0-9]+(?:e[+-]?[0-9]+)?)([unm]?)", text.strip().lower())
+    if not found:
+        fail(f"{where}: cannot read the size '{text}'")
+    return float(found.group(1)) * UNITS[found.group(2)]
+
+
+def read_devices(path, subcircuit):
+    """Instances of one subcircuit, grouped by name: {name: (model, count, sizes)}."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        fail(f"cannot read {path}: {error.strerror}")
+    lines = []
+    for count, line in enumerate(text.splitlines(), 1):
+        line = line.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        else:
+            lines.append((count, line))
+
+    groups, inside, found = {}, False, False
+    for count, line in lines:
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1] == subcircuit
+            found = found or inside
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside or keyword.startswith("."):
+            continue
+        where = f"{path}:{count}"
+        if not keyword.startswith("x"):
+            fail(f"{where}: cannot draw '{fields[0]}', only kit devices as subcircuit instances")
+        words = [field for field in fields[1:] if "=" not in field]
+        parameters = dict(field.lower().split("=", 1) for field in fields[1:] if "=" in field)
+        if not words or words[-1] not in SIZES:
+            fail(f"{where}: cannot parse '{line}', the floorplan knows only {', '.join(SIZES)}")
+        model = words[-1]
+        missing = [key for key in SIZES[model] if key not in parameters]
+        if missing:
+            fail(f"{where}: {fields[0]} has no {', '.join(missing)}")
+        sizes = tuple(number(parameters[key], where) for key in SIZES[model])
+        name = re.sub(r"_[0-9]+$", "", keyword)
+        if name in groups:
+            other_model, other_count, other_sizes = groups[name]
+            if (other_model, other_sizes) != (model, sizes):
+                fail(f"{where}: {fields[0]} differs from the other {name} units")
+            groups[name] = (model, other_count + 1, sizes)
+        else:
+            groups[name] = (model, 1, sizes)
+    if not found:
+        fail(f"{path} has no subcircuit {subcircuit}")
+    return groups
+
+
+def schematic_sizes():
+    sizes = {}
+    for subcircuit, path in SCHEMATICS:
+        groups = read_devices(path, subcircuit)
+        for name, model in DRAWN[subcircuit].items():
+            if name not in groups:
+                fail(f"{path}: no {name} ({model}) in {subcircuit}, which the floorplan draws")
+            if groups[name][0] != model:
+                fail(f"{path}: {name} is a {groups[name][0]}, the floorplan draws a {model}")
+            sizes[(subcircuit, name)] = groups[name]
+        extra = sorted(set(groups) - set(DRAWN[subcircuit]))
+        if extra:
+            fail(f"{path}: the floorplan has no place for {', '.join(extra)} in {subcircuit}")
+    return sizes
+
+
+SCHEMATIC = schematic_sizes()
+
+
+def units(subcircuit, name):
+    _, count, (nx,) = SCHEMATIC[(subcircuit, name)]
+    if nx != 1:
+        fail(f"{name} has Nx={nx:g}; the floorplan draws the kit's Nx=1 cell, so repeat the instance instead")
+    return count
+
+
+def rppd(subcircuit, name, count=1):
+    _, found, (width, length, bends) = SCHEMATIC[(subcircuit, name)]
+    if found != count:
+        fail(f"{subcircuit} has {found} {name}, the floorplan draws {count}")
+    if bends:
+        fail(f"{name} has b={bends:g}; give the schematic's straight length, the floorplan folds it")
+    return width, length
+
+
+def cmim(subcircuit, name):
+    _, count, (width, length) = SCHEMATIC[(subcircuit, name)]
+    if count != 1:
+        fail(f"{subcircuit} has {count} {name}, the floorplan draws one")
+    return width, length
+
+
+# Sizes from the schematics (um)
+Q1_UNITS = units("cb_stage", "xq1")
+QR1_UNITS = units("cb_stage", "xqr1")
+Q2_UNITS = units("ef_stage", "xq2")
+QR2_UNITS = units("ef_stage", "xqr2")
+C_DC = cmim("cb_stage", "xc_dc")
+C_F1 = cmim("cb_stage", "xc_f1")
+C_B1 = cmim("cb_stage", "xc_b1")
+C_REF1 = cmim("cb_stage", "xc_ref")
+C_IN = cmim("ef_stage", "xc_in")
+C_OUT = cmim("ef_stage", "xc_out")
+C_F2 = cmim("ef_stage", "xc_f2")
+C_REF2 = cmim("ef_stage", "xc_ref")
+C_VDD = cmim("ef_stage", "xc_vdd")
+R_E1 = rppd("cb_stage", "xr_e1")
+R_ER1 = rppd("cb_stage", "xr_er1", QR1_UNITS)
+R_B1 = rppd("cb_stage", "xr_b1")
+R_BR1 = rppd("cb_stage", "xr_br1")
+R_S = rppd("ef_stage", "xr_s")
+R_O = rppd("ef_stage", "xr_o")
+R_E2 = rppd("ef_stage", "xr_e2")
+R_B2 = rppd("ef_stage", "xr_b2")
+R_ER2 = rppd("ef_stage", "xr_er2", QR2_UNITS)
+R_BR2 = rppd("ef_stage", "xr_br2")
+if QR1_UNITS % 2:
+    fail(f"Qr1 has {QR1_UNITS} units; the floorplan splits them evenly over both ends of Q1")
 
 # Floorplan (um)
-PITCH = 7.6
+PITCH = 6.7
 GAP = 2.0
-# Widest stripe of R_S and R_E2, which are drawn as parallel stripes
+# Widest stripe of a wide low-value rppd, which is drawn as parallel stripes
 STRIPE = 4.0
 WIDE_STRIPE = 10.0
+# Longest straight run of a folded bias resistor
+FOLD = 20.0
 
 OUTPUT = Path("build/layout/lna_core.gds")
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
@@ -64,18 +185,21 @@ GRID = 0.005
 COLLECTOR_HALF = 0.925
 BASE_HALF = 0.975
 EMITTER = (-0.925, -0.785, 0.925, 0.77)
+CELL_HALF = 3.35
 
-# Bus rows above and below each transistor row
-COLLECTOR_BUS = (4.2, 5.4)
-REFERENCE_COLLECTOR_BUS = (6.4, 7.6)
+# Input row: tank stacks and strap above, emit1 strap on the emitters, buses below
+TANK_VIA = 2.0
+TANK_STRAP = (TANK_VIA - 0.82, TANK_VIA + 0.82)
+EMIT1_STRAP = (-0.3, 0.3)
+REFERENCE_COLLECTOR = (1.01, 1.6)
 BASE_BUS = (-5.8, -4.2)
 REFERENCE_BASE_BUS = (-7.8, -6.6)
+IREF_BUS = (-8.9, -8.3)
 TIE_TOP = (9.2, 10.8)
 TIE_BOTTOM = (-10.8, -9.2)
 RESISTOR_TOP = -11.7
 RING_LEFT = (1.0, 3.0)
 RING_WIDTH = 2.0
-CB_X0 = RING_LEFT[1] + 2.8 + max(C_DC, C_F1) + 1.2 + 7.0
 GROUND_BAR = 8.0
 
 
@@ -85,7 +209,7 @@ def snap(value):
 
 def require(condition, message):
     if not condition:
-        raise SystemExit(f"error: {message}; move the floorplan numbers")
+        fail(f"{message}; the sizes no longer fit the floorplan")
 
 
 layout = pya.Layout()
@@ -102,11 +226,13 @@ def box(layer, x1, y1, x2, y2):
 
 
 def cuts(layer, size, space, margin, x1, y1, x2, y2):
+    x1, x2 = sorted((x1, x2))
+    y1, y2 = sorted((y1, y2))
     pitch = size + space
     columns = int((x2 - x1 - 2 * margin - size) / pitch + 1e-9) + 1
     rows = int((y2 - y1 - 2 * margin - size) / pitch + 1e-9) + 1
-    if columns < 1 or rows < 1 or x2 - x1 < size + 2 * margin or y2 - y1 < size + 2 * margin:
-        raise SystemExit(f"error: no room for {layer} in ({x1:g}, {y1:g}; {x2:g}, {y2:g})")
+    if columns < 1 or rows < 1 or x2 - x1 < size + 2 * margin - 1e-9 or y2 - y1 < size + 2 * margin - 1e-9:
+        fail(f"no room for {layer} in ({x1:g}, {y1:g}; {x2:g}, {y2:g})")
     left = snap((x1 + x2 - (columns - 1) * pitch - size) / 2)
     bottom = snap((y1 + y2 - (rows - 1) * pitch - size) / 2)
     for i in range(columns):
@@ -122,6 +248,17 @@ def stack(low, high, x1, y1, x2, y2):
         box(metal, x1, y1, x2, y2)
     for metal in levels[:-1]:
         cuts(*CUTS[metal], x1, y1, x2, y2)
+
+
+def via_column(low, high, x, y):
+    """One via of each level from low to high on the least pads, centred on x, y."""
+    levels = METALS[METALS.index(low):METALS.index(high) + 1]
+    for metal in levels:
+        half = {"Metal5": 0.4, "TopMetal1": 0.82}.get(metal, 0.25)
+        box(metal, x - half, y - half, x + half, y + half)
+    for metal in levels[:-1]:
+        layer, size = CUTS[metal][:2]
+        box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
 def tie(x1, y1, x2, y2):
@@ -154,7 +291,7 @@ def pcell(name, **parameters):
     cell = layout.create_cell(name, "SG13_dev", {key: f"{value:g}u" if isinstance(value, float) else value
                                                  for key, value in parameters.items()})
     if cell is None:
-        raise SystemExit(f"error: the kit's PCell {name} did not load")
+        fail(f"the kit's PCell {name} did not load")
     return cell
 
 
@@ -172,51 +309,39 @@ def resistor(size, bends=0):
     if bends:
         # The PCell's l is one stripe, so split the schematic's length over the stripes and turns.
         length = (length - bends * (2 * width + 0.18)) / (bends + 1)
+        require(length > 2 * width, f"a folded rppd of w={width:g} is too short for {bends} bends")
     return pcell("rppd", w=width, l=snap(length), b=bends, ps="0.18u")
 
 
-def capacitor(side, x, y):
+def folds(length):
+    return max(0, math.ceil(length / FOLD) - 1)
+
+
+def stripes(size, widest):
+    """A wide rppd as parallel stripes of at most widest: (stripe cell, count)."""
+    width, length = size
+    count = math.ceil(width / widest - 1e-9)
+    return resistor((width / count, length)), count
+
+
+def capacitor(size, x, y):
     """cap_cmim with its Metal5 plate's lower left corner at x, y: return (plate, top plate)."""
+    width, length = size
     x, y = snap(x), snap(y)
-    place(pcell("cmim", w=side, l=side), x + 0.6, y + 0.6)
-    return (x, y, x + side + 1.2, y + side + 1.2), (x + 1.0, y + 1.0, x + side + 0.2, y + side + 0.2)
+    place(pcell("cmim", w=width, l=length), x + 0.6, y + 0.6)
+    return (x, y, x + width + 1.2, y + length + 1.2), (x + 1.0, y + 1.0, x + width + 0.2, y + length + 0.2)
 
 
-def interleaved(units, references):
-    """Unit kinds along a row, with the reference units spread evenly among the others."""
-    total = units + references
-    spots = {round((k + 0.5) * total / references - 0.5) for k in range(references)}
-    return ["R" if i in spots else "Q" for i in range(total)]
+def resistor_cell_width(cell):
+    return cell.dbbox_per_layer(layout.layer(128, 0)).width()
 
 
-def transistor_row(x0, kinds):
-    """One row of unit npn13G2 in one orientation with its emitter and collector stubs."""
-    xs = [x0 + i * PITCH for i in range(len(kinds))]
-    for x, kind in zip(xs, kinds):
-        top.insert(pya.DCellInstArray(npn.cell_index(), pya.DCplxTrans(1.0, 0, False, x, 0)))
-        emitter = (x + EMITTER[0], EMITTER[1], x + EMITTER[2], EMITTER[3])
-        stack("Metal2", "Metal3", *emitter)
-        if kind == "Q":
-            box("Metal1", x - COLLECTOR_HALF, 1.01, x + COLLECTOR_HALF, COLLECTOR_BUS[1])
-            cuts(*CUTS["Metal1"], x - COLLECTOR_HALF, COLLECTOR_BUS[0], x + COLLECTOR_HALF, COLLECTOR_BUS[1])
-            box("Metal1", x - BASE_HALF, BASE_BUS[0], x + BASE_HALF, -1.02)
-            cuts(*CUTS["Metal1"], x - BASE_HALF, BASE_BUS[0], x + BASE_HALF, BASE_BUS[1])
-            cuts(*CUTS["Metal3"], *emitter)
-        else:
-            box("Metal1", x - COLLECTOR_HALF, 1.01, x + COLLECTOR_HALF, REFERENCE_COLLECTOR_BUS[1])
-            box("Metal1", x - BASE_HALF, REFERENCE_BASE_BUS[0], x + BASE_HALF, -1.02)
-    main = [x for x, kind in zip(xs, kinds) if kind == "Q"]
-    references = [x for x, kind in zip(xs, kinds) if kind == "R"]
-    return xs, main, references
+def resistor_cell_height(cell):
+    return cell.dbbox_per_layer(layout.layer(128, 0)).height()
 
 
-def row_buses(xs, collector_end, base_start, base_end, emitter_start, emitter_end, reference_start, reference_end,
-              reference_base_start, reference_base_end):
-    box("Metal2", xs[0] - 1.0, COLLECTOR_BUS[0], collector_end, COLLECTOR_BUS[1])
-    box("Metal2", base_start, BASE_BUS[0], base_end, BASE_BUS[1])
-    box("Metal4", emitter_start, EMITTER[1], emitter_end, EMITTER[3])
-    box("Metal1", reference_start, REFERENCE_COLLECTOR_BUS[0], reference_end, REFERENCE_COLLECTOR_BUS[1])
-    box("Metal1", reference_base_start, REFERENCE_BASE_BUS[0], reference_base_end, REFERENCE_BASE_BUS[1])
+def npn_unit(x, y, rotation=0):
+    top.insert(pya.DCellInstArray(npn.cell_index(), pya.DCplxTrans(1.0, rotation, False, snap(x), snap(y))))
 
 
 def reference_emitter(x, resistor_cell, length):
@@ -232,54 +357,86 @@ def reference_emitter(x, resistor_cell, length):
     return lower, bottom
 
 
-def resistor_cell_width(cell):
-    polyres = cell.dbbox_per_layer(layout.layer(128, 0))
-    return polyres.width()
-
-
-# Input stage row, with Q1 interleaved with Qr1
-cb_kinds = interleaved(Q1_UNITS, QR1_UNITS)
-cb_xs, cb_main, cb_refs = transistor_row(CB_X0, cb_kinds)
+# Input stage row: Qr1 split over both ends of Q1, one orientation
+half = QR1_UNITS // 2
+cb_kinds = ["R"] * half + ["Q"] * Q1_UNITS + ["R"] * half
+CB_X0 = RING_LEFT[1] + 2.8 + max(C_DC[0], C_F1[0]) + 1.2 + 7.0
+cb_xs = [CB_X0 + i * PITCH for i in range(len(cb_kinds))]
+cb_main = [x for x, kind in zip(cb_xs, cb_kinds) if kind == "Q"]
+left_refs, right_refs = cb_xs[:half], cb_xs[-half:]
 cb_end = cb_xs[-1]
-cb_centre = (cb_xs[0] + cb_end) / 2
+cb_centre = (cb_main[0] + cb_main[-1]) / 2
+for x in cb_xs:
+    npn_unit(x, 0)
 
-# Place R_B1 and R_BR1 right of the row
-rb1_x = cb_end + 6.6
-rbr1_x = rb1_x + 4.0
-row_buses(cb_xs, collector_end=cb_end + 7.6, base_start=cb_xs[0] - 1.0, base_end=rb1_x + 1.5,
-          emitter_start=CB_X0 - 6.5, emitter_end=cb_end + 1.0, reference_start=cb_refs[0] - 1.0,
-          reference_end=rbr1_x + 2.2, reference_base_start=cb_refs[0] - 1.0, reference_base_end=rbr1_x + 0.98)
+# Take every Q1 collector up to the tank strap on one via of each level, clear of the emitters
+for x in cb_main:
+    box("Metal1", x - 0.15, 1.01, x + 0.15, TANK_VIA + 0.25)
+    via_column("Metal1", "TopMetal1", x, TANK_VIA)
+    box("Metal1", x - BASE_HALF, BASE_BUS[0], x + BASE_HALF, -1.02)
+    cuts(*CUTS["Metal1"], x - BASE_HALF, BASE_BUS[0], x + BASE_HALF, BASE_BUS[1])
+
+# Join each Qr1 pair's collectors and drop them to the iref_cb bus between the units
+drops = []
+for group in (left_refs, right_refs):
+    box("Metal1", group[0] - COLLECTOR_HALF, REFERENCE_COLLECTOR[0], group[-1] + COLLECTOR_HALF, REFERENCE_COLLECTOR[1])
+    middle = (group[0] + group[-1]) / 2 if len(group) > 1 else group[0] + CELL_HALF
+    drops.append(middle)
+    stack("Metal1", "Metal3", middle - 0.5, REFERENCE_COLLECTOR[0], middle + 0.5, REFERENCE_COLLECTOR[1])
+    box("Metal3", middle - 0.5, IREF_BUS[0], middle + 0.5, REFERENCE_COLLECTOR[1])
+    cuts(*CUTS["Metal3"], middle - 0.5, IREF_BUS[0], middle + 0.5, IREF_BUS[1])
+    for x in group:
+        box("Metal1", x - BASE_HALF, REFERENCE_BASE_BUS[0], x + BASE_HALF, -1.02)
+label("Metal1", "iref_cb", left_refs[0], sum(REFERENCE_COLLECTOR) / 2)
+
+# Join Q1's emitters on Metal2, and pass over the left Qr1 units on Metal4 to C_DC
+emit1_step = cb_main[0] - CELL_HALF
+box("Metal2", emit1_step - 0.4, EMIT1_STRAP[0], cb_main[-1], EMIT1_STRAP[1])
+stack("Metal2", "Metal4", emit1_step - 0.4, EMIT1_STRAP[0], emit1_step + 0.4, EMIT1_STRAP[1])
+box("Metal4", CB_X0 - 6.5, EMIT1_STRAP[0], emit1_step + 0.4, EMIT1_STRAP[1])
+
+# Draw the tank strap over Q1's collectors, and the base buses
+box("TopMetal1", cb_main[0] - 0.82, TANK_STRAP[0], cb_main[-1] + 0.82, TANK_STRAP[1])
+box("Metal2", cb_main[0] - 1.0, BASE_BUS[0], cb_main[-1] + 1.0, BASE_BUS[1])
+box("Metal1", cb_xs[0] - 1.0, REFERENCE_BASE_BUS[0], cb_end + 1.0, REFERENCE_BASE_BUS[1])
+label("TopMetal1", "tank", cb_centre, sum(TANK_STRAP) / 2)
+
+# Drop each Qr1 emitter to its own R_Er1
+rer1 = resistor(R_ER1)
+for x in left_refs + right_refs:
+    box("Metal2", x + EMITTER[0], EMITTER[1], x + EMITTER[2], EMITTER[3])
+    box("Metal3", x - 0.5, EMITTER[1], x + 0.5, EMITTER[3])
+    cuts(*CUTS["Metal2"], x - 0.5, EMITTER[1], x + 0.5, EMITTER[3])
+    reference_emitter(x, rer1, R_ER1[1])
 
 # Draw C_DC left of the row, its bottom plate on emit1
-plate, upper = capacitor(C_DC, CB_X0 - 7.0 - (C_DC + 1.2), -(C_DC + 1.2) / 2)
-box("Metal5", plate[2], -1.2, CB_X0 - 4.0, 1.2)
-cuts(*CUTS["Metal4"], CB_X0 - 6.5, EMITTER[1], CB_X0 - 4.0, EMITTER[3])
-label("TopMetal1", "rfin", (upper[0] + upper[2]) / 2, 0)
-label("Metal4", "emit1", CB_X0 - 5.0, 0)
-dc_plate = plate
+dc_plate, dc_upper = capacitor(C_DC, CB_X0 - 7.0 - (C_DC[0] + 1.2), -(C_DC[1] + 1.2) / 2)
+box("Metal5", dc_plate[2], -1.2, CB_X0 - 4.0, 1.2)
+cuts(*CUTS["Metal4"], CB_X0 - 6.5, EMIT1_STRAP[0], CB_X0 - 4.0, EMIT1_STRAP[1])
+label("TopMetal1", "rfin", (dc_upper[0] + dc_upper[2]) / 2, (dc_upper[1] + dc_upper[3]) / 2)
+label("Metal4", "emit1", CB_X0 - 5.0, sum(EMIT1_STRAP) / 2)
+require(left_refs[0] - CELL_HALF > CB_X0 - 4.0, "C_DC's strap runs into the row")
 
 # Draw C_F1 under C_DC, fed from R_E1's foot
-f1_plate, f1_upper = capacitor(C_F1, dc_plate[2] - (C_F1 + 1.2), dc_plate[1] - 4.2 - (C_F1 + 1.2))
+f1_plate, f1_upper = capacitor(C_F1, dc_plate[2] - (C_F1[0] + 1.2), dc_plate[1] - 4.2 - (C_F1[1] + 1.2))
 
-# Place the degeneration resistors alike, ground end up
+# Place R_E1 under the first Q1 unit, ground end up
 re1 = resistor(R_E1)
-pins = place(re1, cb_xs[0] - R_E1[0] / 2, RESISTOR_TOP - 0.43 - R_E1[1])
+pins = place(re1, cb_main[0] - R_E1[0] / 2, RESISTOR_TOP - 0.43 - R_E1[1])
 upper_pin, foot = max(pins, key=lambda b: b[1]), min(pins, key=lambda b: b[1])
 box("Metal1", upper_pin[0], upper_pin[1], upper_pin[2], TIE_BOTTOM[0])
 foot_stack = (foot[0] + 0.2, foot[1] - 3.3, foot[2] - 0.2, foot[1] - 1.1)
 box("Metal1", foot[0], foot_stack[1], foot[2], foot[3])
 stack("Metal1", "TopMetal1", *foot_stack)
 require(foot_stack[0] > dc_plate[2] + 2.0, "R_E1's foot runs into C_DC")
+require(foot[0] > left_refs[-1] + 1.5, "R_E1 runs into the left Qr1 resistors")
 box("TopMetal1", foot_stack[0], f1_upper[3] - 3.0, foot_stack[2], foot_stack[3])
 box("TopMetal1", f1_upper[2] - 4.0, f1_upper[3] - 3.0, foot_stack[2], f1_upper[3])
 label("Metal1", "efoot", (foot[0] + foot[2]) / 2, foot_stack[1] + 0.3)
 
-rer1 = resistor(R_ER1)
-for x in cb_refs:
-    reference_emitter(x, rer1, R_ER1[1])
-
-# Draw C_B1 under the row's middle, between the reference resistors
-b1_plate, b1_upper = capacitor(C_B1, cb_centre - (C_B1 + 1.2) / 2, TIE_BOTTOM[0] - 2.2 - (C_B1 + 1.2))
+# Draw C_B1 under the middle of Q1, on a short drop from the base bus
+b1_plate, b1_upper = capacitor(C_B1, cb_centre - (C_B1[0] + 1.2) / 2, TIE_BOTTOM[0] - 2.2 - (C_B1[1] + 1.2))
+require(b1_plate[0] > foot[2] + GAP and b1_plate[2] < right_refs[0] - 1.5, "C_B1 runs into R_E1 or R_Er1")
 base_stack = (cb_centre - 1.5, BASE_BUS[0] - 0.2, cb_centre + 1.5, BASE_BUS[1] + 0.2)
 stack("Metal2", "TopMetal1", *base_stack)
 box("TopMetal1", base_stack[0], b1_upper[3] - 1.0, base_stack[2], base_stack[3])
@@ -288,209 +445,242 @@ box("TopMetal1", base_stack[0], b1_upper[3] - 1.0, base_stack[2], base_stack[3])
 box("Metal5", RING_LEFT[0], f1_plate[1] + 2.0, f1_plate[0], f1_plate[3] - 2.0)
 stack("Metal1", "Metal5", RING_LEFT[0], f1_plate[1] + 2.0, RING_LEFT[1], f1_plate[3] - 2.0)
 
-# Bias feed R_B1 from iref_cb to the base bus
+# Hang R_B1 between C_B1 and the right Qr1 resistors, base end up on the base bus
 rb1 = resistor(R_B1)
-pins = place(rb1, rb1_x, BASE_BUS[1] + 1.6)
+rb1_x = cb_main[-1] - CELL_HALF - 0.7
+require(rb1_x > b1_plate[2] + 0.8, "R_B1 runs into C_B1")
+pins = place(rb1, rb1_x, BASE_BUS[0] - 0.3 - R_B1[1])
 lower, upper_pin = min(pins, key=lambda b: b[1]), max(pins, key=lambda b: b[1])
-box("Metal1", lower[0], BASE_BUS[0], lower[2], lower[3])
-cuts(*CUTS["Metal1"], lower[0], BASE_BUS[0], lower[2], BASE_BUS[1])
-box("Metal1", upper_pin[0], upper_pin[1], upper_pin[2], REFERENCE_COLLECTOR_BUS[1])
+require(upper_pin[2] < cb_main[-1] + 0.8, "R_B1 lies beyond the base bus")
+box("Metal1", upper_pin[0], upper_pin[1], upper_pin[2], BASE_BUS[1])
+cuts(*CUTS["Metal1"], upper_pin[0], BASE_BUS[0], upper_pin[2], BASE_BUS[1])
+rb1_iref = ((lower[0] + lower[2]) / 2, lower[1] + 0.2)
+via_column("Metal1", "Metal4", *rb1_iref)
+box("Metal4", rb1_iref[0] - 0.25, rb1_iref[1], rb1_iref[0] + 0.25, IREF_BUS[1])
+rb1_right = rb1_x + resistor_cell_width(rb1)
 
-# Fold R_BR1 downward from the reference base bus
-rbr1 = resistor(R_BR1, R_BR1_BENDS)
-pins = place(rbr1, rbr1_x + resistor_cell_width(rbr1), -9.4, 180)
-left, right = pins[0], pins[-1]
-box("Metal1", left[0], left[1], left[2], REFERENCE_BASE_BUS[1])
-box("Metal1", right[0], right[1] - 1.4, right[2], right[3])
-cuts(*CUTS["Metal1"], right[0], right[1] - 1.4, right[2], right[1] - 0.5)
-box("Metal2", right[0], right[1] - 1.4, right[2], REFERENCE_COLLECTOR_BUS[1])
-cuts(*CUTS["Metal1"], right[0], REFERENCE_COLLECTOR_BUS[0], right[2], REFERENCE_COLLECTOR_BUS[1])
-label("Metal1", "iref_cb", cb_refs[0] + 3.0, sum(REFERENCE_COLLECTOR_BUS) / 2)
-
-# Draw C_REF1 above the reference collector bus
-ref1_x = cb_refs[0] + 4.8
-ref1_plate, ref1_upper = capacitor(C_REF1, ref1_x, TIE_TOP[1] + 2.2)
-iref_stack = (ref1_x + 4.0, REFERENCE_COLLECTOR_BUS[0] - 0.4, ref1_x + 7.0, REFERENCE_COLLECTOR_BUS[1] + 0.4)
-stack("Metal1", "TopMetal1", *iref_stack)
-box("TopMetal1", iref_stack[0], iref_stack[1], iref_stack[2], ref1_upper[1] + 1.0)
-box("Metal5", ref1_plate[0], TIE_TOP[0], ref1_plate[0] + 2.8, ref1_plate[1])
-stack("Metal1", "Metal5", ref1_plate[0], TIE_TOP[0], ref1_plate[0] + 2.8, TIE_TOP[1])
-
-# Draw C_IN above the gap between the stages, its top plate on the tank bus
-in_x = cb_end + 4.6
-in_plate, in_upper = capacitor(C_IN, in_x - 1.0, TIE_TOP[1] + 2.2)
-require(ref1_plate[2] + GAP <= in_plate[0], "C_REF1 runs into C_IN")
-tank_stack = (in_x, COLLECTOR_BUS[0] - 0.3, in_x + 3.0, COLLECTOR_BUS[1] + 0.5)
-stack("Metal2", "TopMetal1", *tank_stack)
-box("TopMetal1", tank_stack[0], tank_stack[1], tank_stack[2], in_upper[1] + 1.0)
-label("Metal2", "tank", cb_xs[0] + PITCH / 2, sum(COLLECTOR_BUS) / 2)
-
-# Place R_BR2 beside R_BR1, folded the same way
-rbr2 = resistor(R_BR2, R_BR2_BENDS)
-rbr2_x = rbr1_x + resistor_cell_width(rbr1) + 0.82
-pins = place(rbr2, rbr2_x + resistor_cell_width(rbr2), -9.4, 180)
-rbr2_iref, rbr2_base = pins[0], pins[-1]
-
-# Stand R_S's stripes on the follower's base bus
-rs_parts = math.ceil(R_S[0] / STRIPE - 1e-9)
-rs = resistor((R_S[0] / rs_parts, R_S[1]))
-rs_x = rbr2_x + resistor_cell_width(rbr2) + 2.46
-rs_pitch = resistor_cell_width(rs) + 1.0
-for k in range(rs_parts):
-    pins = place(rs, rs_x + k * rs_pitch, BASE_BUS[1] + 0.8)
-    lower, upper_pin = min(pins, key=lambda b: b[1]), max(pins, key=lambda b: b[1])
-    box("Metal1", lower[0], BASE_BUS[0], lower[2], lower[3])
-    cuts(*CUTS["Metal1"], lower[0], BASE_BUS[0], lower[2], BASE_BUS[1])
-rs_end = rs_x + (rs_parts - 1) * rs_pitch + resistor_cell_width(rs)
-
-# Join their upper ends and rise on Metal5 to C_IN's bottom plate
-rs_bar = (rs_x, upper_pin[1], rs_end, upper_pin[3] + 1.2)
-box("Metal1", *rs_bar)
-riser = (rs_x, rs_bar[1], rs_x + 1.4, rs_bar[3])
-require(in_plate[0] + 1.0 <= riser[0] and riser[2] <= in_plate[2] - 1.0, "R_S's riser misses C_IN")
-stack("Metal1", "Metal5", *riser)
-box("Metal5", riser[0], riser[1], riser[2], in_plate[1] + 1.0)
-
-# Follower row, with Q2 interleaved with Qr2
-rb2_x = rs_end + 2.0
-ef_x0 = rb2_x + 14.5
-ef_kinds = interleaved(Q2_UNITS, QR2_UNITS)
-ef_xs, ef_main, ef_refs = transistor_row(ef_x0, ef_kinds)
-ef_end = ef_xs[-1]
-ef_centre = (ef_xs[0] + ef_end) / 2
-
-# Find room for R_E2's stripes under the row, clear of the references
-e2_parts = math.ceil(R_E2[0] / WIDE_STRIPE - 1e-9)
-re2 = resistor((R_E2[0] / e2_parts, R_E2[1]))
-stripe = resistor_cell_width(re2)
-keep_out = [(x - R_ER2[0] / 2 - 1.2, x + R_ER2[0] / 2 + 1.2) for x in ef_refs]
-slots, x = [], rbr2_x + 8.0
-while x + stripe <= ef_end + 3.0 + 2 * WIDE_STRIPE:
-    blocked = [end for start, end in keep_out if x < end and start < x + stripe]
-    if blocked:
-        x = max(blocked)
-        continue
-    slots.append(x)
-    x += stripe + 1.0
-require(len(slots) >= e2_parts, "no room for R_E2 under the follower row")
-slots = sorted(sorted(slots, key=lambda x: abs(x + stripe / 2 - ef_centre))[:e2_parts])
-right_end = max(ef_end + 3.5, slots[-1] + stripe + 0.5)
-
-# Place R_B2 between R_S and the row
-ro_x = right_end + 3.6
-row_buses(ef_xs, collector_end=ef_end + 1.6, base_start=rs_x - 0.5, base_end=ef_end + 1.0,
-          emitter_start=ef_xs[0] - 1.0, emitter_end=ro_x - 1.5, reference_start=rb2_x - 1.0,
-          reference_end=ef_refs[-1] + 1.0, reference_base_start=rbr2_base[0], reference_base_end=ef_refs[-1] + 1.0)
-label("Metal1", "iref_ef", ef_refs[0] - 3.0, sum(REFERENCE_COLLECTOR_BUS) / 2)
-label("Metal2", "vdd", ef_xs[0] + PITCH / 2, sum(COLLECTOR_BUS) / 2)
-
-rb2 = resistor(R_B2, R_B2_BENDS)
-pins = place(rb2, rb2_x, -2.0)
+# Fold R_BR1 down beside it, from the reference base to iref_cb
+rbr1 = resistor(R_BR1, folds(R_BR1[1]))
+rbr1_x = rb1_right + 1.0
+rbr1_right = rbr1_x + resistor_cell_width(rbr1)
+require(rbr1_right + 1.0 < right_refs[0] - R_ER1[0] / 2, "R_BR1 runs into the right Qr1 resistors")
+pins = place(rbr1, rbr1_right, TIE_BOTTOM[1] - 0.6, 180)
 to_base, to_iref = pins[0], pins[-1]
-box("Metal1", to_base[0], BASE_BUS[0], to_base[2], to_base[3])
-cuts(*CUTS["Metal1"], to_base[0], BASE_BUS[0], to_base[2], BASE_BUS[1])
-box("Metal1", to_iref[0], to_iref[1] - 0.85, to_iref[2], to_iref[3])
-cuts(*CUTS["Metal1"], to_iref[0], to_iref[1] - 0.85, to_iref[2], to_iref[1] - 0.35)
-box("Metal2", to_iref[0], to_iref[1] - 0.85, to_iref[2], REFERENCE_COLLECTOR_BUS[1])
-cuts(*CUTS["Metal1"], to_iref[0], REFERENCE_COLLECTOR_BUS[0], to_iref[2], REFERENCE_COLLECTOR_BUS[1])
+box("Metal1", to_base[0], to_base[1], to_base[2], REFERENCE_BASE_BUS[1])
+box("Metal1", to_iref[0], to_iref[1], to_iref[2], IREF_BUS[1])
+stack("Metal1", "Metal4", to_iref[0], IREF_BUS[0], to_iref[2], IREF_BUS[1])
+rbr1_bottom = TIE_BOTTOM[1] - 0.6 - resistor_cell_height(rbr1) - 0.5
+tie_gap = (rb1_x - 0.8, rbr1_right + 0.8)
 
-# Join R_BR2 to the follower's reference base and iref_ef
-box("Metal1", rbr2_base[0], rbr2_base[1], rbr2_base[2], REFERENCE_BASE_BUS[1])
-stack("Metal1", "Metal3", rbr2_iref[0], rbr2_iref[1] - 1.4, rbr2_iref[2], rbr2_iref[3])
-box("Metal3", rbr2_iref[0], rbr2_iref[1] - 1.4, rbr2_iref[2], REFERENCE_COLLECTOR_BUS[1])
-box("Metal3", rbr2_iref[0], REFERENCE_COLLECTOR_BUS[0], rb2_x + 2.5, REFERENCE_COLLECTOR_BUS[1])
-stack("Metal1", "Metal3", rb2_x + 1.6, REFERENCE_COLLECTOR_BUS[0], rb2_x + 2.5, REFERENCE_COLLECTOR_BUS[1])
+# Run the iref_cb bus on Metal4 between the Qr1 pairs, and hang C_REF1 from it under R_BR1
+box("Metal4", drops[0] - 0.5, IREF_BUS[0], drops[-1] + 0.5, IREF_BUS[1])
+ref1_plate, ref1_upper = capacitor(C_REF1, rb1_x - 0.6, rbr1_bottom - 1.6 - (C_REF1[1] + 1.2))
+iref_stack = (rbr1_x, IREF_BUS[0] - 1.0, rbr1_x + 1.7, IREF_BUS[1])
+stack("Metal4", "TopMetal1", *iref_stack)
+box("TopMetal1", iref_stack[0], ref1_upper[3] - 1.0, iref_stack[2], iref_stack[3])
 
-# Draw C_REF2 and C_VDD above the follower row
-ref2_plate, ref2_upper = capacitor(C_REF2, in_plate[2] + GAP, TIE_TOP[1] + 5.2)
-iref2_stack = (ref2_plate[0] + 2.0, REFERENCE_COLLECTOR_BUS[0] - 0.4, ref2_plate[0] + 5.0, REFERENCE_COLLECTOR_BUS[1] + 0.4)
-stack("Metal1", "TopMetal1", *iref2_stack)
-box("TopMetal1", iref2_stack[0], iref2_stack[1], iref2_stack[2], ref2_upper[1] + 1.0)
-box("Metal5", ref2_plate[2] - 5.0, TIE_TOP[0], ref2_plate[2], ref2_plate[1])
-stack("Metal1", "Metal5", ref2_plate[2] - 5.0, TIE_TOP[0], ref2_plate[2], TIE_TOP[1])
+# Draw C_IN over the row's right end, its top plate on a short rise from the tank strap
+in_plate, in_upper = capacitor(C_IN, cb_main[-1] - 2.5, TANK_STRAP[1] + 1.0)
+box("TopMetal1", cb_main[-1] - 0.82, TANK_STRAP[0], cb_main[-1] + 0.82, in_upper[1] + 1.0)
+require(in_upper[0] < cb_main[-1] - 0.82, "C_IN's top plate misses the tank strap")
 
-# Hold C_VDD over the row's end, where its ground strap lands
-vdd_x = max(ref2_plate[2] + GAP, ef_end + 4.5 - (C_VDD + 1.2))
-vdd_plate, vdd_upper = capacitor(C_VDD, vdd_x, TIE_TOP[1] + 5.2)
-gap_x = ef_xs[-2] + PITCH / 2
-vdd_stack = (gap_x - 1.5, COLLECTOR_BUS[0] - 0.3, gap_x + 1.5, COLLECTOR_BUS[1] + 0.5)
-require(vdd_upper[0] + 1.0 <= vdd_stack[0] and vdd_stack[2] <= vdd_upper[2] - 1.0, "the vdd stack misses C_VDD")
-require(iref2_stack[2] + 2.0 <= vdd_stack[0], "the iref_ef stack runs into the vdd stack")
-stack("Metal2", "TopMetal1", *vdd_stack)
-box("TopMetal1", vdd_stack[0], vdd_stack[1], vdd_stack[2], vdd_upper[1] + 1.0)
-vdd_ground = (ef_end + 0.5, TIE_TOP[0], ef_end + 3.5, TIE_TOP[1])
-box("Metal5", vdd_ground[0], vdd_ground[1], vdd_ground[2], vdd_plate[1])
-stack("Metal1", "Metal5", *vdd_ground)
+# Stand R_S's stripes against C_IN's bottom plate, turned so that the current runs outward
+rs, rs_parts = stripes(R_S, STRIPE)
+rs_width = resistor_cell_width(rs)
+rs_x = in_plate[2] + 1.6 + R_S[1] + 0.43
+rs_y0 = in_plate[1] + 2.0
+rs_left, rs_right = [], []
+for k in range(rs_parts):
+    pins = place(rs, rs_x, rs_y0 + k * (rs_width + 1.0), 90)
+    rs_left.append(pins[0])
+    rs_right.append(pins[-1])
+rs_top = rs_left[-1][3]
+riser = (in_plate[2] + 1.0, rs_y0, in_plate[2] + 1.6, rs_top)
+rs_middle = (rs_y0 + rs_top) / 2
+box("Metal1", riser[0], rs_y0, rs_left[0][2], rs_top)
+via_column("Metal1", "Metal5", in_plate[2] + 1.3, rs_middle)
+box("Metal5", in_plate[2] - 0.5, rs_middle - 0.4, in_plate[2] + 1.7, rs_middle + 0.4)
 
-# Place R_O on its side at the row's end, then C_OUT
-ro = resistor(R_O)
-pins = place(ro, ro_x, -R_O[0] / 2, 90)
-ro_in, ro_out = pins[0], pins[-1]
-box("Metal1", ro_in[0] - 1.6, ro_in[1], ro_in[2], ro_in[3])
-stack("Metal1", "Metal4", ro_in[0] - 1.6, ro_in[1], ro_in[0] - 0.2, ro_in[3])
-box("Metal1", ro_out[0], ro_out[1], ro_out[2] + 2.3, ro_out[3])
-emit_stack = (ro_out[0] + 0.2, ro_out[1], ro_out[2] + 2.3, ro_out[3])
-stack("Metal1", "TopMetal1", *emit_stack)
-out_plate, out_upper = capacitor(C_OUT, emit_stack[2] + 1.4, -(C_OUT + 1.2) / 2)
-box("TopMetal1", emit_stack[0], emit_stack[1], out_upper[0] + 1.0, emit_stack[3])
-label("TopMetal1", "emit", (emit_stack[0] + emit_stack[2]) / 2, 0)
-label("Metal5", "rfout", out_plate[2] - 1.0, 0)
+# Follower column: Q2 turned so that its bases face R_S, Qr2 below it
+q2_x = rs_right[0][2] + 0.8 + CELL_HALF
+q2_ys = [rs_y0 + rs_width / 2 + k * PITCH for k in range(Q2_UNITS)]
+qr2_ys = [q2_ys[0] - (k + 1) * PITCH for k in range(QR2_UNITS)]
+for y in q2_ys + qr2_ys:
+    npn_unit(q2_x, y, 270)
+q2_low, q2_high = q2_ys[0] - BASE_HALF, q2_ys[-1] + BASE_HALF
+base_strap = (q2_x - 2.0, q2_low, q2_x - 1.02, q2_high)
+box("Metal1", *base_strap)
+box("Metal1", rs_right[0][0], rs_y0, base_strap[2], rs_top)
+label("Metal1", "b2", (base_strap[0] + base_strap[2]) / 2, q2_ys[0])
 
-# Land rfin and rfout on TopMetal2 for the bumps
-stack("TopMetal1", "TopMetal2", upper[0] + 1.0, upper[1] + 1.0, upper[2] - 1.0, upper[3] - 1.0)
-box("Metal5", out_plate[2], -6.0, out_plate[2] + 8.0, 6.0)
-stack("Metal5", "TopMetal2", out_plate[2] + 2.0, -6.0, out_plate[2] + 8.0, 6.0)
+# Strap Q2's emitters on Metal4 and its collectors on Metal1 (vdd)
+emitter_top = q2_ys[-1] + CELL_HALF + 1.0
+box("Metal2", q2_x - 0.3, q2_ys[0], q2_x + 0.3, emitter_top)
+vdd_strap = (q2_x + 1.01, q2_low, q2_x + 2.2, q2_high)
+box("Metal1", *vdd_strap)
+label("Metal1", "vdd", (vdd_strap[0] + vdd_strap[2]) / 2, q2_ys[-1])
 
-# Draw R_ER2 under every Qr2 unit
+# Fold R_O's stripes into a stack above the column, like ends of neighbouring stripes sharing a bar
+ro, ro_parts = stripes(R_O, WIDE_STRIPE)
+ro_width = resistor_cell_width(ro)
+ro_pitch = R_O[1] + 1.2
+ro_x = q2_x - 0.785 + 1.6
+ro_y0 = emitter_top + 0.43
+ro_pins = []
+for k in range(ro_parts):
+    pins = place(ro, ro_x, ro_y0 + k * ro_pitch)
+    ro_pins.append((min(pins, key=lambda b: b[1]), max(pins, key=lambda b: b[1])))
+ro_top = ro_pins[-1][1][3]
+e2_strap = (q2_x - 0.4, emitter_top - 0.6, ro_x - 0.3, ro_top)
+emit_strap = (ro_x + ro_width + 0.3, ro_y0 - 0.43, ro_x + ro_width + 1.0, ro_top)
+box("Metal1", *e2_strap)
+cuts(*CUTS["Metal1"], q2_x - 0.3, e2_strap[1], q2_x + 0.3, e2_strap[1] + 0.6)
+box("Metal1", *emit_strap)
+for k in range(ro_parts + 1):
+    ends = ([ro_pins[k - 1][1]] if k else []) + ([ro_pins[k][0]] if k < ro_parts else [])
+    low, high = min(pin[1] for pin in ends), max(pin[3] for pin in ends)
+    if k % 2:
+        box("Metal1", ends[0][0], low, emit_strap[2], high)
+    else:
+        box("Metal1", e2_strap[0], low, ends[0][2], high)
+label("Metal1", "e2", (e2_strap[0] + e2_strap[2]) / 2, (e2_strap[1] + e2_strap[3]) / 2)
+
+# Bridge vdd from the collector strap to C_VDD on TopMetal1, below C_OUT
+vdd_stack = (q2_x + 2.6, q2_ys[0] - 0.9, q2_x + 4.2, q2_ys[0] + 0.9)
+box("Metal1", vdd_strap[0], vdd_stack[1], vdd_stack[2], vdd_stack[3])
+stack("Metal1", "TopMetal1", *vdd_stack)
+ground_x = q2_x + max(10.6, 4.4 + R_ER2[1] + 0.86 + 1.2)
+vdd_plate, vdd_upper = capacitor(C_VDD, ground_x + 3.0, vdd_stack[3] + 1.0 - (C_VDD[1] + 1.2))
+box("TopMetal1", vdd_stack[0], vdd_stack[1], vdd_upper[0] + 1.0, vdd_stack[3])
+
+# Draw C_OUT above C_VDD, its top plate on emit from R_O's strap, and land rfout on TopMetal2
+out_plate, out_upper = capacitor(C_OUT, ground_x + 4.0, vdd_plate[3] + GAP)
+emit_y = (emit_strap[1] + emit_strap[3]) / 2
+require(out_upper[1] + 1.0 < emit_y - 0.82, "C_OUT sits above R_O's strap")
+box("Metal1", emit_strap[0], emit_y - 0.4, emit_strap[2] + 1.0, emit_y + 0.4)
+via_column("Metal1", "TopMetal1", emit_strap[2] + 0.6, emit_y)
+box("TopMetal1", emit_strap[2] + 0.6, emit_y - 0.82, out_upper[0] + 1.0, emit_y + 0.82)
+label("TopMetal1", "emit", emit_strap[2] + 1.5, emit_y)
+landing = (out_plate[2], (out_plate[1] + out_plate[3]) / 2 - 6.0, out_plate[2] + 8.0, (out_plate[1] + out_plate[3]) / 2 + 6.0)
+box("Metal5", *landing)
+stack("Metal5", "TopMetal2", landing[0] + 2.0, landing[1], landing[2], landing[3])
+label("Metal5", "rfout", landing[0] + 1.0, (landing[1] + landing[3]) / 2)
+stack("TopMetal1", "TopMetal2", dc_upper[0] + 1.0, dc_upper[1] + 1.0, dc_upper[2] - 1.0, dc_upper[3] - 1.0)
+
+# Lay a substrate tie beside the column and take it down to ground past R_Er2
+column_tie = (q2_x + 4.8, qr2_ys[0] + R_ER2[0] / 2 + 1.0, q2_x + 6.4, q2_high)
+tie(*column_tie)
+
+# Turn R_Er2 on its side right of Qr2, emitter end in, ground end joining the tie
 rer2 = resistor(R_ER2)
-for x in ef_refs:
-    ref_pin, ref_bottom = reference_emitter(x, rer2, R_ER2[1])
+rer2_ground = []
+for y in qr2_ys:
+    pins = place(rer2, q2_x + 4.4 + R_ER2[1] + 0.43, y - R_ER2[0] / 2, 90)
+    inner, outer = pins[0], pins[-1]
+    stack("Metal2", "Metal3", q2_x - 0.785, y - 0.925, q2_x + 0.77, y + 0.925)
+    stack("Metal1", "Metal3", inner[0] - 0.6, inner[1], inner[2], inner[3])
+    box("Metal3", q2_x - 0.5, y - 0.5, inner[2], y + 0.5)
+    rer2_ground.append(outer)
+ground_strap = (ground_x, qr2_ys[-1] - CELL_HALF - 2.0, ground_x + 2.0, column_tie[1] + 1.0)
+box("Metal1", *ground_strap)
+box("Metal1", column_tie[0], column_tie[1], ground_x + 2.0, column_tie[1] + 1.0)
+for outer in rer2_ground:
+    require(outer[2] < ground_x, "R_Er2 runs into the column's ground strap")
+    box("Metal1", outer[0], outer[1], ground_x, outer[3])
 
-# Place R_E2's stripes ground end up, their feet stacked to TopMetal1
+# Join the follower's reference: Qr2's base left, its collector (iref_ef) right and down
+for y in qr2_ys:
+    box("Metal1", q2_x - 3.0, y - BASE_HALF, q2_x - 1.02, y + BASE_HALF)
+    box("Metal1", q2_x + 1.01, y - COLLECTOR_HALF, q2_x + 1.8, y + COLLECTOR_HALF)
+bias_top = qr2_ys[-1] - CELL_HALF - 1.5
+box("Metal1", q2_x - 3.0, bias_top, q2_x - 2.4, qr2_ys[0] + BASE_HALF)
+box("Metal1", q2_x + 1.01, bias_top - 1.2, q2_x + 1.8, qr2_ys[0] + COLLECTOR_HALF)
+label("Metal1", "iref_ef", q2_x + 1.4, qr2_ys[-1])
+
+# Fold R_BR2 under Qr2, pins up
+rbr2 = resistor(R_BR2, folds(R_BR2[1]))
+rbr2_width = resistor_cell_width(rbr2)
+pins = place(rbr2, q2_x - 3.0 + rbr2_width, bias_top - 2.6, 180)
+to_base2, to_iref2 = pins[0], pins[-1]
+box("Metal1", q2_x - 3.0, to_base2[1], to_base2[2], bias_top + 0.6)
+box("Metal1", to_base2[0], to_base2[1], to_base2[2], bias_top)
+box("Metal1", q2_x + 1.01, bias_top - 1.2, to_iref2[2], bias_top - 0.6)
+box("Metal1", to_iref2[0], to_iref2[1], to_iref2[2], bias_top - 0.6)
+require(to_iref2[2] + 1.0 < ground_x, "R_BR2 runs into the column's ground strap")
+rbr2_bottom = bias_top - 2.6 - resistor_cell_height(rbr2) - 0.5
+
+# Hang R_B2 from the b2 bar left of Qr2, its iref_ef end joined on Metal2 under R_BR2
+rb2 = resistor(R_B2, folds(R_B2[1]))
+rb2_x = q2_x - CELL_HALF - 1.0 - resistor_cell_width(rb2)
+require(rb2_x > in_plate[2] + 0.6, "R_B2 runs into C_IN")
+rb2_top = rs_y0 - 0.9
+pins = place(rb2, rb2_x, rb2_top - resistor_cell_height(rb2) - 0.43)
+upper_pin, lower = max(pins, key=lambda b: b[1]), min(pins, key=lambda b: b[1])
+box("Metal1", upper_pin[0], upper_pin[1], upper_pin[2], rs_y0 + 0.5)
+box("Metal1", upper_pin[0], rs_y0, base_strap[2], rs_y0 + 0.5)
+iref2_y = min(lower[1], rbr2_bottom) - 1.4
+box("Metal1", lower[0], iref2_y, lower[2], lower[3])
+box("Metal2", lower[0], iref2_y, q2_x + 1.8, iref2_y + 1.0)
+cuts(*CUTS["Metal1"], lower[0], iref2_y, lower[2], iref2_y + 1.0)
+box("Metal2", q2_x + 1.01, iref2_y, q2_x + 1.8, bias_top - 0.6)
+cuts(*CUTS["Metal1"], q2_x + 1.01, bias_top - 1.2, q2_x + 1.8, bias_top - 0.6)
+
+# Draw C_REF2 under the reference, its top plate on iref_ef
+ref2_plate, ref2_upper = capacitor(C_REF2, lower[0] - 2.0, iref2_y - 2.6 - (C_REF2[1] + 1.2))
+iref2_stack = (lower[0] - 0.5, iref2_y - 1.4, lower[0] + 1.4, iref2_y + 1.0)
+stack("Metal2", "TopMetal1", *iref2_stack)
+box("TopMetal1", iref2_stack[0], ref2_upper[3] - 1.0, iref2_stack[2], iref2_stack[3])
+require(ref2_plate[0] > ref1_plate[2] + GAP, "C_REF2 runs into C_REF1")
+
+# Stand R_E2's stripes under C_VDD, ground ends up on a tie, feet joined to C_F2 on TopMetal1
+re2, re2_parts = stripes(R_E2, WIDE_STRIPE)
+re2_width = resistor_cell_width(re2)
+re2_tie = (ground_x, vdd_plate[1] - 3.6, vdd_plate[0] + re2_parts * (re2_width + 1.0) + 1.0, vdd_plate[1] - 2.0)
+tie(*re2_tie)
+box("Metal1", ground_x, re2_tie[1], ground_x + 2.0, ground_strap[1])
 feet = []
-for x in slots:
-    pins = place(re2, x, RESISTOR_TOP - 0.43 - R_E2[1])
+for k in range(re2_parts):
+    x = vdd_plate[0] + 1.0 + k * (re2_width + 1.0)
+    pins = place(re2, x, re2_tie[1] - 0.8 - R_E2[1])
     upper_pin, foot = max(pins, key=lambda b: b[1]), min(pins, key=lambda b: b[1])
-    box("Metal1", upper_pin[0], upper_pin[1], upper_pin[2], TIE_BOTTOM[0])
-    feet_top = min(ref_bottom, foot[1]) - 0.6
-    foot_stack = (foot[0], feet_top - 2.0, foot[2], feet_top)
+    box("Metal1", upper_pin[0], upper_pin[1], upper_pin[2], re2_tie[1])
+    foot_stack = (foot[0], foot[1] - 2.2, foot[2], foot[1] - 0.2)
     box("Metal1", foot[0], foot_stack[1], foot[2], foot[3])
     stack("Metal1", "TopMetal1", *foot_stack)
     feet.append(foot_stack)
-label("Metal1", "efoot2", (feet[0][0] + feet[0][2]) / 2, (feet[0][1] + feet[0][3]) / 2)
-
-# Draw C_F2 under the feet, its top plate on a bar joining them
 box("TopMetal1", feet[0][0], feet[0][1], feet[-1][2], feet[0][3])
+label("Metal1", "efoot2", (feet[0][0] + feet[0][2]) / 2, (feet[0][1] + feet[0][3]) / 2)
 f2_centre = (feet[0][0] + feet[-1][2]) / 2
-f2_plate, f2_upper = capacitor(C_F2, f2_centre - (C_F2 + 1.2) / 2, feet[0][1] - 1.4 - (C_F2 + 1.2))
+f2_plate, f2_upper = capacitor(C_F2, f2_centre - (C_F2[0] + 1.2) / 2, feet[0][1] - 1.4 - (C_F2[1] + 1.2))
 box("TopMetal1", f2_centre - 3.0, f2_upper[3] - 1.0, f2_centre + 3.0, feet[0][3])
 
-# Put the ground ring below the lowest device
+# Take C_VDD's bottom plate to the R_E2 tie
+box("Metal5", vdd_plate[0] + 1.0, re2_tie[1], vdd_plate[0] + 4.0, vdd_plate[1])
+stack("Metal1", "Metal5", vdd_plate[0] + 1.0, re2_tie[1], vdd_plate[0] + 4.0, re2_tie[3])
+
+# Lay the input row's tie and the ground ring below the lowest device
+tie(RING_LEFT[1] + 0.5, TIE_BOTTOM[0], tie_gap[0], TIE_BOTTOM[1])
+tie(tie_gap[1], TIE_BOTTOM[0], cb_end + 3.5, TIE_BOTTOM[1])
 floor = snap(top.dbbox().bottom - 2.0)
 RING_BOTTOM = (floor - RING_WIDTH, floor)
-
-# Tie C_B1's and C_F2's bottom plates to the ring
-box("Metal5", b1_plate[0] + 1.0, RING_BOTTOM[0], b1_plate[2] - 1.0, b1_plate[1])
-box("Metal5", f2_plate[0] + 1.0, RING_BOTTOM[0], f2_plate[2] - 1.0, f2_plate[1])
-
-# Lay substrate ties and the ground ring
-tie(RING_LEFT[0], RING_BOTTOM[0], RING_LEFT[1], TIE_TOP[1])
-for y1, y2 in (TIE_TOP, TIE_BOTTOM, RING_BOTTOM):
-    box("Metal1", RING_LEFT[0], y1, RING_LEFT[1] + 1.0, y2)
-tie(RING_LEFT[1] + 0.5, TIE_TOP[0], right_end, TIE_TOP[1])
-tie(RING_LEFT[1] + 0.5, TIE_BOTTOM[0], cb_end + 3.6, TIE_BOTTOM[1])
-tie(rbr2_x + 5.0, TIE_BOTTOM[0], right_end, TIE_BOTTOM[1])
-tie(RING_LEFT[1] + 0.5, RING_BOTTOM[0], out_plate[2], RING_BOTTOM[1])
-for x in (cb_xs[0] + 4.0, cb_refs[-1] + 3.0, cb_end + 1.6):
+right_end = max(landing[2], f2_plate[2], re2_tie[2])
+tie(RING_LEFT[0], RING_BOTTOM[0], RING_LEFT[1], TIE_BOTTOM[1])
+box("Metal1", RING_LEFT[0], TIE_BOTTOM[0], RING_LEFT[1] + 1.0, TIE_BOTTOM[1])
+tie(RING_LEFT[1] + 0.5, RING_BOTTOM[0], right_end, RING_BOTTOM[1])
+for x in (left_refs[-1] + 1.8, cb_end + 1.5):
     box("Metal1", x, RING_BOTTOM[0], x + 2.0, TIE_BOTTOM[1])
-box("Metal1", rbr2_x + 5.0, RING_BOTTOM[0], rbr2_x + 7.0, TIE_BOTTOM[1])
-label("Metal1", "vss", sum(RING_LEFT) / 2, 0)
+box("Metal1", ground_x, RING_BOTTOM[0], ground_x + 2.0, re2_tie[1])
+label("Metal1", "vss", sum(RING_LEFT) / 2, TIE_BOTTOM[0])
+
+# Tie the bottom plates of C_B1, C_REF1, C_REF2 and C_F2 to the ring
+for plate in (b1_plate, ref1_plate, ref2_plate, f2_plate):
+    box("Metal5", plate[0] + 1.0, RING_BOTTOM[0], plate[2] - 1.0, plate[1])
 
 # Run a TopMetal2 ground bar along the bottom ring for the ground bump
-stack("Metal1", "TopMetal2", RING_LEFT[0], RING_BOTTOM[0], out_plate[2], RING_BOTTOM[1])
-box("TopMetal2", RING_LEFT[0], RING_BOTTOM[1] - GROUND_BAR, out_plate[2], RING_BOTTOM[1])
+stack("Metal1", "TopMetal2", RING_LEFT[0], RING_BOTTOM[0], right_end, RING_BOTTOM[1])
+box("TopMetal2", RING_LEFT[0], RING_BOTTOM[1] - GROUND_BAR, right_end, RING_BOTTOM[1])
 
 OUTPUT.parent.mkdir(parents=True, exist_ok=True)
 layout.write(str(OUTPUT))
-print(f"lna_core: {len(cb_kinds) + len(ef_kinds)} npn13G2 units, {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um, "
-      f"written to {OUTPUT}")
+print(f"lna_core: {len(cb_kinds) + Q2_UNITS + QR2_UNITS} npn13G2 units, {top.dbbox().width():.1f} x "
+      f"{top.dbbox().height():.1f} um, written to {OUTPUT}")
