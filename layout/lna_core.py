@@ -155,7 +155,7 @@ if QR1_UNITS % 2:
     fail(f"Qr1 has {QR1_UNITS} units; the floorplan splits them evenly over both ends of Q1")
 
 # Floorplan (um)
-PITCH = 6.7
+PITCH = 4.9
 GAP = 2.0
 # Widest stripe of a wide low-value rppd, which is drawn as parallel stripes
 STRIPE = 4.0
@@ -417,29 +417,35 @@ label("TopMetal1", "rfin", (dc_upper[0] + dc_upper[2]) / 2, (dc_upper[1] + dc_up
 label("Metal4", "emit1", CB_X0 - 5.0, sum(EMIT1_STRAP) / 2)
 require(left_refs[0] - CELL_HALF > CB_X0 - 4.0, "C_DC's strap runs into the row")
 
-# Draw C_F1 under C_DC, fed from R_E1's foot
-f1_plate, f1_upper = capacitor(C_F1, dc_plate[2] - (C_F1[0] + 1.2), dc_plate[1] - 4.2 - (C_F1[1] + 1.2))
-
-# Place R_E1 under the first Q1 unit, ground end up
-re1 = resistor(R_E1)
-pins = place(re1, cb_main[0] - R_E1[0] / 2, RESISTOR_TOP - 0.43 - R_E1[1])
-upper_pin, foot = max(pins, key=lambda b: b[1]), min(pins, key=lambda b: b[1])
-box("Metal1", upper_pin[0], upper_pin[1], upper_pin[2], TIE_BOTTOM[0])
-foot_stack = (foot[0] + 0.2, foot[1] - 3.3, foot[2] - 0.2, foot[1] - 1.1)
-box("Metal1", foot[0], foot_stack[1], foot[2], foot[3])
-stack("Metal1", "TopMetal1", *foot_stack)
-require(foot_stack[0] > dc_plate[2] + 2.0, "R_E1's foot runs into C_DC")
-require(foot[0] > left_refs[-1] + 1.5, "R_E1 runs into the left Qr1 resistors")
-box("TopMetal1", foot_stack[0], f1_upper[3] - 3.0, foot_stack[2], foot_stack[3])
-box("TopMetal1", f1_upper[2] - 4.0, f1_upper[3] - 3.0, foot_stack[2], f1_upper[3])
-label("Metal1", "efoot", (foot[0] + foot[2]) / 2, foot_stack[1] + 0.3)
-
 # Draw C_B1 under the middle of Q1, on a short drop from the base bus
 b1_plate, b1_upper = capacitor(C_B1, cb_centre - (C_B1[0] + 1.2) / 2, TIE_BOTTOM[0] - 2.2 - (C_B1[1] + 1.2))
-require(b1_plate[0] > foot[2] + GAP and b1_plate[2] < right_refs[0] - 1.5, "C_B1 runs into R_E1 or R_Er1")
+left_gap = (left_refs[-1] + R_ER1[0] / 2 + 0.5, b1_plate[0])
+right_gap = (b1_plate[2], right_refs[0] - R_ER1[0] / 2 - 0.5)
 base_stack = (cb_centre - 1.5, BASE_BUS[0] - 0.2, cb_centre + 1.5, BASE_BUS[1] + 0.2)
 stack("Metal2", "TopMetal1", *base_stack)
 box("TopMetal1", base_stack[0], b1_upper[3] - 1.0, base_stack[2], base_stack[3])
+
+# Turn R_E1 on its side between the left Qr1 resistors and C_B1, ground end to the tie
+re1 = resistor(R_E1)
+re1_span = R_E1[1] + 0.86
+re1_x = (left_gap[0] + left_gap[1] - re1_span) / 2
+require(left_gap[1] - left_gap[0] >= re1_span + 1.0, "R_E1 does not fit between the left Qr1 resistors and C_B1")
+pins = place(re1, re1_x + R_E1[1] + 0.43, RESISTOR_TOP - 0.6 - R_E1[0], 90)
+foot, ground_pin = pins[0], pins[-1]
+box("Metal1", ground_pin[0], ground_pin[1], ground_pin[2], TIE_BOTTOM[0])
+efoot_y = foot[1] - 1.2
+box("Metal1", foot[0] - 0.4, efoot_y, foot[2], foot[3])
+cuts(*CUTS["Metal1"], foot[0] - 0.4, efoot_y, foot[2], efoot_y + 0.6)
+label("Metal1", "efoot", (foot[0] + foot[2]) / 2, (foot[1] + foot[3]) / 2)
+
+# Carry efoot on Metal2 under the left Qr1 resistors to C_F1's top plate
+f1_plate, f1_upper = capacitor(C_F1, dc_plate[2] - (C_F1[0] + 1.2), dc_plate[1] - 4.2 - (C_F1[1] + 1.2))
+require(efoot_y - 1.0 > f1_upper[1] + 1.0 and efoot_y + 1.6 < f1_upper[3], "R_E1's foot misses C_F1")
+f1_stack = (f1_plate[2] + 0.6, efoot_y - 0.6, f1_plate[2] + 2.3, efoot_y + 1.2)
+require(f1_stack[2] < left_refs[0] - R_ER1[0] / 2 - 0.6, "C_F1's feed runs into the left Qr1 resistors")
+box("Metal2", f1_stack[0], efoot_y, foot[2], efoot_y + 0.6)
+stack("Metal2", "TopMetal1", *f1_stack)
+box("TopMetal1", f1_upper[2] - 3.0, f1_stack[1], f1_stack[2], f1_stack[3])
 
 # Tie C_F1's bottom plate to the left ring
 box("Metal5", RING_LEFT[0], f1_plate[1] + 2.0, f1_plate[0], f1_plate[3] - 2.0)
@@ -447,35 +453,38 @@ stack("Metal1", "Metal5", RING_LEFT[0], f1_plate[1] + 2.0, RING_LEFT[1], f1_plat
 
 # Hang R_B1 between C_B1 and the right Qr1 resistors, base end up on the base bus
 rb1 = resistor(R_B1)
-rb1_x = cb_main[-1] - CELL_HALF - 0.7
-require(rb1_x > b1_plate[2] + 0.8, "R_B1 runs into C_B1")
+rb1_x = (right_gap[0] + right_gap[1] - resistor_cell_width(rb1)) / 2
+require(right_gap[1] - right_gap[0] >= resistor_cell_width(rb1) + 1.2, "R_B1 does not fit between C_B1 and R_Er1")
 pins = place(rb1, rb1_x, BASE_BUS[0] - 0.3 - R_B1[1])
 lower, upper_pin = min(pins, key=lambda b: b[1]), max(pins, key=lambda b: b[1])
-require(upper_pin[2] < cb_main[-1] + 0.8, "R_B1 lies beyond the base bus")
 box("Metal1", upper_pin[0], upper_pin[1], upper_pin[2], BASE_BUS[1])
+box("Metal2", cb_main[-1], BASE_BUS[0], upper_pin[2], BASE_BUS[1])
 cuts(*CUTS["Metal1"], upper_pin[0], BASE_BUS[0], upper_pin[2], BASE_BUS[1])
 rb1_iref = ((lower[0] + lower[2]) / 2, lower[1] + 0.2)
 via_column("Metal1", "Metal4", *rb1_iref)
 box("Metal4", rb1_iref[0] - 0.25, rb1_iref[1], rb1_iref[0] + 0.25, IREF_BUS[1])
-rb1_right = rb1_x + resistor_cell_width(rb1)
+tie_gap = (rb1_x - 0.8, rb1_x + resistor_cell_width(rb1) + 0.8)
 
-# Fold R_BR1 down beside it, from the reference base to iref_cb
+# Fold R_BR1 down beyond the row's right end, from the reference base to iref_cb
 rbr1 = resistor(R_BR1, folds(R_BR1[1]))
-rbr1_x = rb1_right + 1.0
+rbr1_x = cb_end + CELL_HALF + 0.6
 rbr1_right = rbr1_x + resistor_cell_width(rbr1)
-require(rbr1_right + 1.0 < right_refs[0] - R_ER1[0] / 2, "R_BR1 runs into the right Qr1 resistors")
 pins = place(rbr1, rbr1_right, TIE_BOTTOM[1] - 0.6, 180)
 to_base, to_iref = pins[0], pins[-1]
 box("Metal1", to_base[0], to_base[1], to_base[2], REFERENCE_BASE_BUS[1])
+box("Metal1", cb_end, REFERENCE_BASE_BUS[0], to_base[2], REFERENCE_BASE_BUS[1])
 box("Metal1", to_iref[0], to_iref[1], to_iref[2], IREF_BUS[1])
 stack("Metal1", "Metal4", to_iref[0], IREF_BUS[0], to_iref[2], IREF_BUS[1])
 rbr1_bottom = TIE_BOTTOM[1] - 0.6 - resistor_cell_height(rbr1) - 0.5
-tie_gap = (rb1_x - 0.8, rbr1_right + 0.8)
 
-# Run the iref_cb bus on Metal4 between the Qr1 pairs, and hang C_REF1 from it under R_BR1
-box("Metal4", drops[0] - 0.5, IREF_BUS[0], drops[-1] + 0.5, IREF_BUS[1])
-ref1_plate, ref1_upper = capacitor(C_REF1, rb1_x - 0.6, rbr1_bottom - 1.6 - (C_REF1[1] + 1.2))
-iref_stack = (rbr1_x, IREF_BUS[0] - 1.0, rbr1_x + 1.7, IREF_BUS[1])
+# Run the iref_cb bus on Metal4 from the left pair to R_BR1, and hang C_REF1 under the left pair
+box("Metal4", drops[0] - 0.5, IREF_BUS[0], to_iref[2], IREF_BUS[1])
+ref1_top = RESISTOR_TOP - 0.43 - R_ER1[1] - 3.0
+ref1_plate, ref1_upper = capacitor(C_REF1, drops[0] - (C_REF1[0] + 1.2) / 2, ref1_top - (C_REF1[1] + 1.2))
+require(ref1_plate[0] > f1_plate[2] + GAP, "C_REF1 runs into C_F1")
+iref_stack = (drops[0] - 0.85, IREF_BUS[0] - 1.0, drops[0] + 0.85, IREF_BUS[1])
+require(iref_stack[0] > left_refs[0] + R_ER1[0] / 2 + 0.3 and iref_stack[2] < left_gap[0] - 0.3,
+        "the iref_cb drop to C_REF1 runs into the left Qr1 resistors")
 stack("Metal4", "TopMetal1", *iref_stack)
 box("TopMetal1", iref_stack[0], ref1_upper[3] - 1.0, iref_stack[2], iref_stack[3])
 
@@ -660,14 +669,14 @@ stack("Metal1", "Metal5", vdd_plate[0] + 1.0, re2_tie[1], vdd_plate[0] + 4.0, re
 
 # Lay the input row's tie and the ground ring below the lowest device
 tie(RING_LEFT[1] + 0.5, TIE_BOTTOM[0], tie_gap[0], TIE_BOTTOM[1])
-tie(tie_gap[1], TIE_BOTTOM[0], cb_end + 3.5, TIE_BOTTOM[1])
+tie(tie_gap[1], TIE_BOTTOM[0], cb_end + 3.0, TIE_BOTTOM[1])
 floor = snap(top.dbbox().bottom - 2.0)
 RING_BOTTOM = (floor - RING_WIDTH, floor)
 right_end = max(landing[2], f2_plate[2], re2_tie[2])
 tie(RING_LEFT[0], RING_BOTTOM[0], RING_LEFT[1], TIE_BOTTOM[1])
 box("Metal1", RING_LEFT[0], TIE_BOTTOM[0], RING_LEFT[1] + 1.0, TIE_BOTTOM[1])
 tie(RING_LEFT[1] + 0.5, RING_BOTTOM[0], right_end, RING_BOTTOM[1])
-for x in (left_refs[-1] + 1.8, cb_end + 1.5):
+for x in (cb_end + 1.0,):
     box("Metal1", x, RING_BOTTOM[0], x + 2.0, TIE_BOTTOM[1])
 box("Metal1", ground_x, RING_BOTTOM[0], ground_x + 2.0, re2_tie[1])
 label("Metal1", "vss", sum(RING_LEFT) / 2, TIE_BOTTOM[0])
