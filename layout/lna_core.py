@@ -188,7 +188,7 @@ EMITTER = (-0.925, -0.785, 0.925, 0.77)
 CELL_HALF = 3.35
 
 # Input row: tank stacks and strap above, emit1 strap on the emitters, buses below
-TANK_VIA = 2.0
+TANK_VIA = 1.7
 TANK_STRAP = (TANK_VIA - 0.82, TANK_VIA + 0.82)
 EMIT1_STRAP = (-0.3, 0.3)
 REFERENCE_COLLECTOR = (1.01, 1.6)
@@ -254,7 +254,7 @@ def via_column(low, high, x, y):
     """One via of each level from low to high on the least pads, centred on x, y."""
     levels = METALS[METALS.index(low):METALS.index(high) + 1]
     for metal in levels:
-        half = {"Metal5": 0.4, "TopMetal1": 0.82}.get(metal, 0.25)
+        half = {"Metal1": 0.15, "Metal5": 0.31, "TopMetal1": 0.82}.get(metal, 0.19)
         box(metal, x - half, y - half, x + half, y + half)
     for metal in levels[:-1]:
         layer, size = CUTS[metal][:2]
@@ -517,9 +517,10 @@ qr2_ys = [q2_ys[0] - (k + 1) * PITCH for k in range(QR2_UNITS)]
 for y in q2_ys + qr2_ys:
     npn_unit(q2_x, y, 270)
 q2_low, q2_high = q2_ys[0] - BASE_HALF, q2_ys[-1] + BASE_HALF
-base_strap = (q2_x - 2.0, q2_low, q2_x - 1.02, q2_high)
+base_strap = (q2_x - 1.45, q2_low, q2_x - 1.02, q2_high)
 box("Metal1", *base_strap)
-box("Metal1", rs_right[0][0], rs_y0, base_strap[2], rs_top)
+box("Metal1", rs_right[0][0], rs_y0, rs_right[0][2] + 0.2, rs_top)
+box("Metal1", rs_right[0][0], q2_ys[0] - 0.25, base_strap[2], q2_ys[0] + 0.25)
 label("Metal1", "b2", (base_strap[0] + base_strap[2]) / 2, q2_ys[0])
 
 # Strap Q2's emitters on Metal4 and its collectors on Metal1 (vdd)
@@ -626,7 +627,7 @@ rb2_top = rs_y0 - 0.9
 pins = place(rb2, rb2_x, rb2_top - resistor_cell_height(rb2) - 0.43)
 upper_pin, lower = max(pins, key=lambda b: b[1]), min(pins, key=lambda b: b[1])
 box("Metal1", upper_pin[0], upper_pin[1], upper_pin[2], rs_y0 + 0.5)
-box("Metal1", upper_pin[0], rs_y0, base_strap[2], rs_y0 + 0.5)
+require(upper_pin[0] < rs_right[0][2] + 0.2 and upper_pin[2] > rs_right[0][0], "R_B2 misses R_S's base end")
 iref2_y = min(lower[1], rbr2_bottom) - 1.4
 box("Metal1", lower[0], iref2_y, lower[2], lower[3])
 box("Metal2", lower[0], iref2_y, q2_x + 1.8, iref2_y + 1.0)
