@@ -3,10 +3,11 @@ Etavolt core gain at 28 GHz, drawn core alone
 .include ../bench/models/ind_q10.sp
 .include ../bench/models/pad_bump.sp
 
-* core with the inductors of bench/dut.sp and flip-chip ports
+* core with the bench inductors and flip-chip ports
+* L_C1 is re-centred on the compact drawing's extraction, so that the core alone peaks in the band.
 xdut rfin emit1 efoot tank emit efoot2 rfout iref_cb iref_ef vdd 0 lna_core
 xle1 emit1 efoot ind_q10 l=0.5n
-xlc1 vcc tank ind_q10 l=0.4145n
+xlc1 vcc tank ind_q10 l=0.59n
 xle2 emit efoot2 ind_q10 l=0.9n
 xpad_in rfin pin pad_bump
 xpad_out rfout pout pad_bump

@@ -523,7 +523,7 @@ box("Metal1", rs_right[0][0], rs_y0, rs_right[0][2] + 0.2, rs_top)
 box("Metal1", rs_right[0][0], q2_ys[0] - 0.25, base_strap[2], q2_ys[0] + 0.25)
 label("Metal1", "b2", (base_strap[0] + base_strap[2]) / 2, q2_ys[0])
 
-# Strap Q2's emitters on Metal4 and its collectors on Metal1 (vdd)
+# Strap Q2's emitters on Metal2 and its collectors on Metal1 (vdd)
 emitter_top = q2_ys[-1] + CELL_HALF + 1.0
 box("Metal2", q2_x - 0.3, q2_ys[0], q2_x + 0.3, emitter_top)
 vdd_strap = (q2_x + 1.01, q2_low, q2_x + 2.2, q2_high)
@@ -555,27 +555,7 @@ for k in range(ro_parts + 1):
         box("Metal1", e2_strap[0], low, ends[0][2], high)
 label("Metal1", "e2", (e2_strap[0] + e2_strap[2]) / 2, (e2_strap[1] + e2_strap[3]) / 2)
 
-# Bridge vdd from the collector strap to C_VDD on TopMetal1, below C_OUT
-vdd_stack = (q2_x + 2.6, q2_ys[0] - 0.9, q2_x + 4.2, q2_ys[0] + 0.9)
-box("Metal1", vdd_strap[0], vdd_stack[1], vdd_stack[2], vdd_stack[3])
-stack("Metal1", "TopMetal1", *vdd_stack)
 ground_x = q2_x + max(10.6, 4.4 + R_ER2[1] + 0.86 + 1.2)
-vdd_plate, vdd_upper = capacitor(C_VDD, ground_x + 3.0, vdd_stack[3] + 1.0 - (C_VDD[1] + 1.2))
-box("TopMetal1", vdd_stack[0], vdd_stack[1], vdd_upper[0] + 1.0, vdd_stack[3])
-
-# Draw C_OUT above C_VDD, its top plate on emit from R_O's strap, and land rfout on TopMetal2
-out_plate, out_upper = capacitor(C_OUT, ground_x + 4.0, vdd_plate[3] + GAP)
-emit_y = (emit_strap[1] + emit_strap[3]) / 2
-require(out_upper[1] + 1.0 < emit_y - 0.82, "C_OUT sits above R_O's strap")
-box("Metal1", emit_strap[0], emit_y - 0.4, emit_strap[2] + 1.0, emit_y + 0.4)
-via_column("Metal1", "TopMetal1", emit_strap[2] + 0.6, emit_y)
-box("TopMetal1", emit_strap[2] + 0.6, emit_y - 0.82, out_upper[0] + 1.0, emit_y + 0.82)
-label("TopMetal1", "emit", emit_strap[2] + 1.5, emit_y)
-landing = (out_plate[2], (out_plate[1] + out_plate[3]) / 2 - 6.0, out_plate[2] + 8.0, (out_plate[1] + out_plate[3]) / 2 + 6.0)
-box("Metal5", *landing)
-stack("Metal5", "TopMetal2", landing[0] + 2.0, landing[1], landing[2], landing[3])
-label("Metal5", "rfout", landing[0] + 1.0, (landing[1] + landing[3]) / 2)
-stack("TopMetal1", "TopMetal2", dc_upper[0] + 1.0, dc_upper[1] + 1.0, dc_upper[2] - 1.0, dc_upper[3] - 1.0)
 
 # Lay a substrate tie beside the column and take it down to ground past R_Er2
 column_tie = (q2_x + 4.8, qr2_ys[0] + R_ER2[0] / 2 + 1.0, q2_x + 6.4, q2_high)
@@ -641,6 +621,27 @@ iref2_stack = (lower[0] - 0.5, iref2_y - 1.4, lower[0] + 1.4, iref2_y + 1.0)
 stack("Metal2", "TopMetal1", *iref2_stack)
 box("TopMetal1", iref2_stack[0], ref2_upper[3] - 1.0, iref2_stack[2], iref2_stack[3])
 require(ref2_plate[0] > ref1_plate[2] + GAP, "C_REF2 runs into C_REF1")
+
+# Bridge vdd from the collector strap to C_VDD on TopMetal1, below C_OUT
+vdd_stack = (q2_x + 2.6, q2_ys[0] - 0.9, q2_x + 4.2, q2_ys[0] + 0.9)
+box("Metal1", vdd_strap[0], vdd_stack[1], vdd_stack[2], vdd_stack[3])
+stack("Metal1", "TopMetal1", *vdd_stack)
+vdd_plate, vdd_upper = capacitor(C_VDD, max(ground_x + 3.0, ref2_plate[2] + GAP), vdd_stack[3] + 1.0 - (C_VDD[1] + 1.2))
+box("TopMetal1", vdd_stack[0], vdd_stack[1], vdd_upper[0] + 1.0, vdd_stack[3])
+
+# Draw C_OUT above C_VDD, its top plate on emit from R_O's strap, and land rfout on TopMetal2
+out_plate, out_upper = capacitor(C_OUT, vdd_plate[0] + 1.0, vdd_plate[3] + GAP)
+emit_y = (emit_strap[1] + emit_strap[3]) / 2
+require(out_upper[1] + 1.0 < emit_y - 0.82, "C_OUT sits above R_O's strap")
+box("Metal1", emit_strap[0], emit_y - 0.4, emit_strap[2] + 1.0, emit_y + 0.4)
+via_column("Metal1", "TopMetal1", emit_strap[2] + 0.6, emit_y)
+box("TopMetal1", emit_strap[2] + 0.6, emit_y - 0.82, out_upper[0] + 1.0, emit_y + 0.82)
+label("TopMetal1", "emit", emit_strap[2] + 1.5, emit_y)
+landing = (out_plate[2], (out_plate[1] + out_plate[3]) / 2 - 6.0, out_plate[2] + 8.0, (out_plate[1] + out_plate[3]) / 2 + 6.0)
+box("Metal5", *landing)
+stack("Metal5", "TopMetal2", landing[0] + 2.0, landing[1], landing[2], landing[3])
+label("Metal5", "rfout", landing[0] + 1.0, (landing[1] + landing[3]) / 2)
+stack("TopMetal1", "TopMetal2", dc_upper[0] + 1.0, dc_upper[1] + 1.0, dc_upper[2] - 1.0, dc_upper[3] - 1.0)
 
 # Stand R_E2's stripes under C_VDD, ground ends up on a tie, feet joined to C_F2 on TopMetal1
 re2, re2_parts = stripes(R_E2, WIDE_STRIPE)
