@@ -630,8 +630,9 @@ vdd_plate, vdd_upper = capacitor(C_VDD, max(ground_x + 3.0, ref2_plate[2] + GAP)
 box("TopMetal1", vdd_stack[0], vdd_stack[1], vdd_upper[0] + 1.0, vdd_stack[3])
 
 # Draw C_OUT above C_VDD, its top plate on emit from R_O's strap, and land rfout on TopMetal2
-out_plate, out_upper = capacitor(C_OUT, vdd_plate[0] + 1.0, vdd_plate[3] + GAP)
+# The gap to C_VDD is kept up to 8 um, because the two top plates couple emit to vdd along their edges.
 emit_y = (emit_strap[1] + emit_strap[3]) / 2
+out_plate, out_upper = capacitor(C_OUT, vdd_plate[0] + 1.0, max(vdd_plate[3] + GAP, min(vdd_plate[3] + 8.0, emit_y - 3.6)))
 require(out_upper[1] + 1.0 < emit_y - 0.82, "C_OUT sits above R_O's strap")
 box("Metal1", emit_strap[0], emit_y - 0.4, emit_strap[2] + 1.0, emit_y + 0.4)
 via_column("Metal1", "TopMetal1", emit_strap[2] + 0.6, emit_y)
