@@ -313,8 +313,12 @@ def resistor(size, bends=0):
     return pcell("rppd", w=width, l=snap(length), b=bends, ps="0.18u")
 
 
-def folds(length):
-    return max(0, math.ceil(length / FOLD) - 1)
+def folds(length, ends_apart):
+    """Bends for runs of at most FOLD: an even count puts the pins at opposite ends, an odd one together."""
+    bends = max(0, math.ceil(length / FOLD) - 1)
+    if bends % 2 == ends_apart:
+        bends += 1
+    return bends
 
 
 def stripes(size, widest):
@@ -466,7 +470,7 @@ box("Metal4", rb1_iref[0] - 0.25, rb1_iref[1], rb1_iref[0] + 0.25, IREF_BUS[1])
 tie_gap = (rb1_x - 0.8, rb1_x + resistor_cell_width(rb1) + 0.8)
 
 # Fold R_BR1 down beyond the row's right end, from the reference base to iref_cb
-rbr1 = resistor(R_BR1, folds(R_BR1[1]))
+rbr1 = resistor(R_BR1, folds(R_BR1[1], ends_apart=False))
 rbr1_x = cb_end + CELL_HALF + 0.6
 rbr1_right = rbr1_x + resistor_cell_width(rbr1)
 pins = place(rbr1, rbr1_right, TIE_BOTTOM[1] - 0.6, 180)
@@ -588,7 +592,12 @@ box("Metal1", q2_x + 1.01, bias_top - 1.2, q2_x + 1.8, qr2_ys[0] + COLLECTOR_HAL
 label("Metal1", "iref_ef", q2_x + 1.4, qr2_ys[-1])
 
 # Fold R_BR2 under Qr2, pins up
-rbr2 = resistor(R_BR2, folds(R_BR2[1]))
+# Fold it into longer runs where the usual runs would not fit across
+rbr2_room = ground_x - 1.0 - (q2_x - 3.0)
+rbr2_bends = folds(R_BR2[1], ends_apart=False)
+while rbr2_bends > 1 and (rbr2_bends + 1) * R_BR2[0] + rbr2_bends * 0.18 > rbr2_room:
+    rbr2_bends -= 2
+rbr2 = resistor(R_BR2, rbr2_bends)
 rbr2_width = resistor_cell_width(rbr2)
 pins = place(rbr2, q2_x - 3.0 + rbr2_width, bias_top - 2.6, 180)
 to_base2, to_iref2 = pins[0], pins[-1]
@@ -600,7 +609,7 @@ require(to_iref2[2] + 1.0 < ground_x, "R_BR2 runs into the column's ground strap
 rbr2_bottom = bias_top - 2.6 - resistor_cell_height(rbr2) - 0.5
 
 # Hang R_B2 from the b2 bar left of Qr2, its iref_ef end joined on Metal2 under R_BR2
-rb2 = resistor(R_B2, folds(R_B2[1]))
+rb2 = resistor(R_B2, folds(R_B2[1], ends_apart=True))
 rb2_x = q2_x - CELL_HALF - 1.0 - resistor_cell_width(rb2)
 require(rb2_x > in_plate[2] + 0.6, "R_B2 runs into C_IN")
 rb2_top = rs_y0 - 0.9
