@@ -4,18 +4,27 @@ Drawn core
 ``lna_core`` (the input stage ``cb_stage`` and the output stage ``ef_stage``)
 is drawn by ``layout/lna_core.py``, one KLayout script that places the kit's
 npn13G2 cell from ``sg13g2_pr.gds`` and the kit's rppd and cap_cmim PCells,
-wires them with plain boxes and via arrays, and labels every port on metal in
-the top cell. You draw it with::
+wires them with plain boxes and vias, and labels every port on metal in the
+top cell. You draw it with::
 
     make layout          # PYTHON_EXE must be a Python with the klayout module
     make layout-png      # also writes doc/lna_core_layout.png
 
-which writes ``build/layout/lna_core.gds``. The device counts and sizes are a
-table at the top of the script, copied from ``design/cb_stage.sp`` and
-``design/ef_stage.sp``. A change of sizes is a change of those numbers. The
-script stops with an error where a new size would make two parts overlap or
-a stack miss its capacitor, and then a floorplan number below the table must
-move as well.
+which writes ``build/layout/lna_core.gds``. The script reads every unit count
+and size from the instance lines of ``design/cb_stage.sp`` and
+``design/ef_stage.sp`` (npn13G2 units, rppd w and l, cap_cmim w and l), so a
+change of sizes in a schematic is drawn by the next ``make layout``. It stops
+with an error that names the line where an instance cannot be parsed, a
+device that the floorplan draws is missing or one it has no place for is
+present, a unit has an Nx other than 1, a schematic rppd is already bent, or
+a new size no longer fits the floorplan (two parts would overlap, or a feed
+would miss its capacitor).
+
+The floorplan was drawn again with each of these changes to
+``ef_stage`` and passed DRC and LVS (``signoff run signoff/lna_core.toml
+--only lvs,drc`` in a copy of the project): C_OUT of 25 um, R_Er2 halved and
+doubled, R_O of 40 um and 120 um, R_S of 12 um, R_B2 halved and doubled, and
+R_BR2 halved and doubled.
 
 .. image:: lna_core_layout.png
    :width: 100%
@@ -23,45 +32,62 @@ move as well.
 Floorplan
 ---------
 
-Every npn13G2 unit sits on one horizontal line in one orientation, at a pitch
-of 7.6 um. The input row holds Q1 with the Qr1 units spread evenly among its
-units, and the output row holds Q2 with Qr2 spread the same way, so that a
-gradient across a row moves each mirror's two sides alike. Each row has its
-buses above and below it:
+The input row holds Q1's eight units side by side at a pitch of 4.9 um, the
+least pitch at which the kit's DRC deck passes three npn13G2 cells in a row
+(their substrate rings overlap, and at 4.895 um pSD.b and pSD.l fail). Qr1's
+four units stand two at each end of the row, in the same orientation. The trim
+sets IC1 on the tester against the VCC current, so it removes the mirror's
+static ratio error, including any that a gradient along the row puts between
+Q1 and Qr1. The mirror therefore needs only symmetry about Q1's centre, and
+with Qr1 out of the middle the row over Q1 is 34.3 um long instead of the 84 um
+of the interleaved row that the first drawing used.
 
-- above, the collector bus on Metal2 (``tank`` or ``vdd``) and the reference
-  collector bus on Metal1 (``iref_cb`` or ``iref_ef``),
-- on the row, the emitter strap on Metal4 (``emit1`` or Q2's emitter), fed by
-  a Metal2 and Metal3 stack on every main unit's emitter,
-- below, the base bus on Metal2 and the reference base bus on Metal1.
+Above the row, each Q1 collector rises on one via of each level, on the
+least pads, to the tank strap, which runs on TopMetal1 (1.64 um wide) straight
+over the collectors. The strap's lower edge stays 0.11 um beyond the emitter
+pads, so emit1 is nowhere under it, and no other net runs beside it. It ends
+in a short rise into the top plate of C_IN, which sits over the right end of
+the row. The tank port is labelled on the strap.
 
-Every degeneration resistor is an rppd stripe under its row, drawn the same
-way up with its ground end on the lower tie strip. R_E1 sits under the first
-Q1 unit, each Qr1 unit has its R_Er1 directly below it, and each Qr2 unit its
-R_Er2. A reference's emitter drops to its resistor on Metal3 and never touches
-the emitter strap. The wide low-value resistors are drawn as parallel stripes,
-which LVS merges: R_E2 as stripes of at most 10 um placed under the output row
-nearest its middle and joined at their feet by a TopMetal1 bar, and R_S as
-stripes of at most 4 um standing on the output row's base bus.
+Q1's emitters are joined by a Metal2 strap across the cell's emitter pads.
+Left of Q1 the strap steps up to Metal4 to pass over the left Qr1 units to the
+bottom plate of C_DC, which carries ``rfin`` on its top plate and a TopMetal2
+landing for the bump.
 
-The capacitors sit next to the node that they serve, because the extraction
-gives capacitance only and wire inductance in a base or a ground return is not
-simulated:
+Below the row the Metal2 base bus joins Q1's bases, and C_B1 stands directly
+under the middle of Q1 on a short TopMetal1 drop from that bus. The Qr1 bases
+share a Metal1 bus below it, and the Qr1 collectors of each pair are joined
+and dropped on Metal3, between the two units, to the iref_cb bus on Metal4.
+Each Qr1 unit has its own R_Er1 directly below it, fed on Metal3. R_E1 lies on
+its side in the gap between the left R_Er1 pair and C_B1, its ground end on
+the tie strip and its foot (``efoot``) carried on Metal2 to C_F1 under C_DC.
+R_B1 hangs in the gap on the other side of C_B1, R_BR1 beyond the right end of
+the row, and C_REF1 under the left Qr1 pair on a TopMetal1 drop from the
+iref_cb bus.
 
-- C_DC at the left end, with ``rfin`` on its top plate and a TopMetal2 landing
-  for the bump, and ``emit1`` on its bottom plate joining the emitter strap,
-- C_F1 below C_DC, beside R_E1's foot, and C_B1 under the middle of the input
-  row, on a short TopMetal1 drop from the base bus,
-- C_IN above the gap between the rows, its top plate on the tank bus and its
-  bottom plate on R_S, then R_B2 and the output row,
-- C_REF1, C_REF2 and C_VDD above their rows, C_F2 under R_E2's feet, and R_O
-  on its side at the end of the output row, followed by C_OUT with ``rfout`` on
-  a TopMetal2 landing.
+The follower stands right of C_IN as a column, turned so that Q2's bases face
+C_IN. C_IN's Metal5 bottom plate feeds R_S, drawn as parallel stripes of at
+most 4 um turned on their side, through one via of each level. R_S joins a
+thin Metal1 strap on Q2's bases, so the follower's base side is C_IN's bottom
+plate, R_S and that strap. Q2's emitters are joined by a Metal2 strap over the
+column to R_O above it. R_O is drawn as parallel stripes of at most 10 um
+stacked over each other, so that like ends of neighbouring stripes share one
+Metal1 bar. The e2 bars join a strap on the left, the emit bars a strap on the
+right, and a single via column takes emit to C_OUT's top plate on TopMetal1.
+``rfout`` is C_OUT's bottom plate, with a TopMetal2 landing. C_OUT is held up
+to 8 um above C_VDD, because their top plates couple emit to vdd along their
+facing edges.
 
-P+ substrate ties under Metal1 rails run above and below both rows and form a
-ring on the left and at the bottom. The bottom ring carries a TopMetal2 ground
-bar 8 um wide for the ground bump, and the bottom plates of C_B1, C_F1 and
-C_F2 reach the ring on wide Metal5 straps.
+Qr2 sits under the column with R_Er2 on its side to the right, R_BR2 folded
+under it and R_B2 hanging from R_S's base end. C_REF2 is under R_B2, C_VDD is
+fed from Q2's collector strap on a TopMetal1 bridge, and R_E2's stripes stand
+under C_VDD with their feet joined on TopMetal1 to C_F2 below.
+
+P+ substrate ties run under the input row, beside the follower column and above
+R_E2, and a ring runs down the left side and along the bottom. The bottom ring
+carries a TopMetal2 ground bar 8 um wide for the ground bump, and the bottom
+plates of C_B1, C_F1, C_REF1, C_REF2, C_VDD and C_F2 reach the ring or a tie on
+Metal5 straps.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -74,13 +100,13 @@ C_F2 reach the ring on wide Metal5 straps.
      - C_DC's top plate, with a TopMetal2 landing
    * - emit1
      - Metal4
-     - input emitter strap
+     - emitter strap beside C_DC
    * - efoot
      - Metal1
      - R_E1's foot, joined to C_F1's top plate
    * - tank
-     - Metal2
-     - input collector bus
+     - TopMetal1
+     - tank strap over Q1's collectors
    * - emit
      - TopMetal1
      - R_O's output, joined to C_OUT's top plate
@@ -90,12 +116,15 @@ C_F2 reach the ring on wide Metal5 straps.
    * - rfout
      - Metal5
      - C_OUT's bottom plate, with a TopMetal2 landing
-   * - iref_cb, iref_ef
+   * - iref_cb
      - Metal1
-     - reference collector buses
+     - left Qr1 pair's collectors
+   * - iref_ef
+     - Metal1
+     - Qr2's collector
    * - vdd
-     - Metal2
-     - output collector bus
+     - Metal1
+     - Q2's collector strap
    * - vss
      - Metal1
      - tie ring, with the TopMetal2 ground bar
@@ -104,9 +133,9 @@ Checks
 ------
 
 ``signoff/lna_core.toml`` (kind analog) runs the kit's KLayout DRC deck, LVS
-by Magic and netgen, capacitance extraction by Magic, and two benches of the
-project's own on the extracted core at tt, slow_hot and fast_cold. You run it
-from the project's root after ``make layout``::
+by Magic and netgen, capacitance extraction by Magic, and three benches of the
+project's own on the extracted core. You run it from the project's root after
+``make layout``::
 
     signoff run -j 2 signoff/lna_core.toml
 
@@ -138,22 +167,60 @@ number of npn13G2 than the drawing. Its tests in ``tests/test_layout_rules.py``
 build small layouts with known answers at run time and need ``PYTHON_EXE``,
 like the script.
 
+The parasitics bench
+~~~~~~~~~~~~~~~~~~~~
+
+``python -m etavolt.parasitics`` reads the flat extracted netlist that signoff
+hands it (``$SIGNOFF_NETLIST``) and prints the wiring capacitance at each RF
+node in fF. A node's figure is the sum of every capacitor line of the
+``lna_core`` subcircuit with at least one end on the node's nets, to ground
+and to other nets, each counted once. The cap_cmim and other device instances
+are not counted. Note that Magic gives each MIM's plates their own capacitance
+to the substrate and to each other as wiring, so C_IN's bottom plate and top
+plate count on their nodes.
+
+.. list-table:: Nodes of the parasitics bench
+   :header-rows: 1
+
+   * - Figure
+     - Nets in the extracted netlist
+     - Budget
+   * - ``tank_ff``
+     - tank
+     - at most 10 fF (row ``tank_wiring``)
+   * - ``follower_base_ff``
+     - xef_b2_in and xef_b2, from C_IN's bottom plate through R_S to Q2's bases
+     - at most 8 fF (row ``follower_base_wiring``)
+   * - ``follower_output_ff``
+     - xef_e2 and emit, Q2's emitters on both sides of R_O
+     - at most 25 fF (row ``follower_output_wiring``)
+   * - ``emit1_ff``, ``rfin_ff``, ``rfout_ff``
+     - emit1, rfin, rfout
+     - printed
+
+The bench fails, printing no figure, when the netlist is missing or empty,
+holds no ``lna_core`` subcircuit or no capacitor, has a capacitor line it
+cannot read, lacks one of the nets, or has a node that no capacitor touches.
+Its tests are in ``tests/test_parasitics.py``, on the netlist with known sums
+in ``tests/cases/parasitics_core.spice``.
+
 The planted fault
 ~~~~~~~~~~~~~~~~~
 
-``tests/faults/emitter_strap_short.patch`` ends the input row's emitter strap
-1 um before the centre of the last unit, a Q1 unit, so that unit's emitter is
-left off ``emit1``. The ``[[fault]]`` entry rebuilds the drawing with
+``tests/faults/emitter_strap_short.patch`` ends the Metal2 strap on Q1's
+emitters 1.4 um before the centre of the last Q1 unit, so that unit's emitter
+pad is left off ``emit1``. The ``[[fault]]`` entry rebuilds the drawing with
 ``make layout`` in a copy of the project and expects LVS to fail.
 
 Results
 -------
 
-Every figure in this section comes from one run of ``signoff run -j 4
-signoff/lna_core.toml`` after ``make layout``, on the drawing of the sizes in
-the size table as committed with this note (16 npn13G2 units, 263.7 by
-117.2 um, 30,901 um2 of device area as LVS counts it), which ended SIGNOFF
-PASS.
+Every figure in this section comes from one run of ``signoff run -j 2
+signoff/lna_core.toml`` after ``make layout``, on the drawing committed with
+this note (16 npn13G2 units, 173.7 by 132.8 um, 23,062 um2 of device area as
+LVS counts it, against 263.7 by 117.2 um and 30,901 um2 for the interleaved
+drawing). The run ended SIGNOFF FAIL on the three wiring rows alone, which the
+drawing misses (see the failure note on the wiring budgets).
 
 .. list-table:: Checks
    :header-rows: 1
@@ -165,12 +232,11 @@ PASS.
    * - LVS
      - match
    * - Extraction
-     - 386.1 fF of wiring capacitance, no resistance (parasitics "c")
+     - 253.4 fF of wiring capacitance, no resistance (parasitics "c")
    * - Planted fault
-     - caught by LVS, which counts 8 npn13g2 groups in the layout against 7
-       in the schematic, one Q1 emitter being left on a net of its own
+     - caught by LVS
 
-.. list-table:: Rules bench (``rules``, one run, no corners)
+.. list-table:: Rules bench (``rules``, no corners)
    :header-rows: 1
 
    * - Figure
@@ -178,24 +244,71 @@ PASS.
      - Drawn core
    * - ``lub_max_um``, greatest distance to a substrate tie
      - at most 20 um
-     - 8.63 um
+     - 10.91 um
    * - ``m1_faults`` (least space beside wide Metal1)
      - 0
      - 0 (0.22 um)
    * - ``mn_faults`` (least space beside wide Metal2 to Metal5)
      - 0
-     - 0 (0.44 um)
+     - 0 (0.6 um)
    * - ``tm2_faults``
      - 0
      - 0 (no other TopMetal2 within 50 um of the ground bar)
 
+.. list-table:: Wiring per node (``parasitics``, no corners)
+   :header-rows: 1
+
+   * - Node
+     - Budget
+     - Drawn core
+     - Of it to ground
+     - Interleaved drawing
+   * - tank
+     - at most 10 fF
+     - **11.40 fF**
+     - 7.32 fF
+     - 24.08 fF
+   * - follower's base side (b2_in, b2)
+     - at most 8 fF
+     - **11.52 fF**
+     - 8.21 fF
+     - 21.15 fF
+   * - follower's output (e2, emit)
+     - at most 25 fF
+     - **34.87 fF**
+     - 21.06 fF
+     - 95.72 fF
+   * - emit1
+     - printed
+     - 12.28 fF
+     - 6.78 fF
+     - 18.84 fF
+   * - rfin
+     - printed
+     - 3.33 fF
+     - 2.12 fF
+     - 3.35 fF
+   * - rfout
+     - printed
+     - 24.35 fF
+     - 19.85 fF
+     - 27.59 fF
+
+The last column is the same bench run by hand on the extraction of the
+interleaved drawing (commit 3a02632). Figures in bold miss their budget. Of
+the tank's 11.40 fF, 1.73 fF couples to emit1, most of it inside the npn13G2
+cells, and 1.53 fF is C_IN's top plate facing its bottom plate. Of the base
+side, about 4.7 fF is C_IN's bottom plate to the substrate. The output node
+carries R_O's heads, 80 um of them on each side, which face each other across
+0.5 um of resistor (4.7 fF between e2 and emit), and C_OUT's top plate, which
+couples 4.5 fF to rfout.
+
 The core gain bench (``layout/core_gain.sp``) drives the extracted core alone
-with the inductors of ``bench/dut.sp``, the pad and bump models, 50 ohm
-ports, and fixed reference currents of 105 uA and 310 uA, near the trim DAC's
-output at its nominal code 0111. Its row, ``core_peak_gain``, asks only that the
-extracted core still amplify wherever those inductors now centre it. The S21
-rows of the specification are judged on the whole LNA in
-``signoff/etavolt.toml``.
+with the bench inductors, the pad and bump models, 50 ohm ports, and fixed
+reference currents of 105 uA and 310 uA, near the trim DAC's output at its
+nominal code 0111. Its row, ``core_peak_gain``, asks only that the extracted
+core still amplify in the band. The S21 rows of the specification are judged
+on the whole LNA in ``signoff/etavolt.toml``.
 
 .. list-table:: Core gain bench (``core_gain``)
    :header-rows: 1
@@ -207,89 +320,37 @@ rows of the specification are judged on the whole LNA in
      - IC1
      - IC2
    * - tt
-     - 16.98 dB
+     - 19.32 dB
      - 28.5 GHz
-     - 16.40 dB
+     - 19.13 dB
      - 529 uA
-     - 5278 uA
+     - 5233 uA
    * - slow_hot
-     - 13.87 dB
-     - 27.5 GHz
-     - 13.77 dB
+     - 16.00 dB
+     - 27 GHz
+     - 15.39 dB
      - 518 uA
-     - 4403 uA
+     - 4346 uA
    * - fast_cold
-     - 19.46 dB
+     - 22.02 dB
      - 29.5 GHz
-     - 16.20 dB
+     - 19.05 dB
      - 534 uA
-     - 6110 uA
+     - 6082 uA
 
-The bench's inductors are those of ``bench/dut.sp`` (0.5 nH, 0.4145 nH and
-0.9 nH), which were re-centred on the extracted core. Before that, with the
-schematic's 0.548 nH for L_C1, the extracted core peaked near 23.5 GHz,
-because the extracted capacitance of the RF nets is well above the
-schematic's estimated wire loads. The RF stages note gives the re-centring.
-IC2 is higher here than in the whole LNA, because the fixed 310 uA does not
-sag with the DAC's iref_ef output.
-
-Capacitance of the RF nets
-~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The table sums the extracted netlist's capacitors on each RF net
-(``build/signoff/lna_core/netlists/lna_core.spice``, written by the run
-above), to vss and in total with the couplings to every other net. The
-estimate is the wire load (``cw_`` capacitors) that the stage schematics
-carried on that net before the drawing replaced it.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Net
-     - Schematic estimate
-     - Extracted to vss
-     - Extracted in total
-   * - emit1
-     - 18 fF
-     - 9.92 fF
-     - 18.84 fF
-   * - tank
-     - 8 fF
-     - 14.94 fF
-     - 24.08 fF
-   * - b2_in (C_IN's bottom plate)
-     - 6 fF
-     - 7.57 fF
-     - 10.21 fF
-   * - b2
-     - 5 fF
-     - 7.33 fF
-     - 11.47 fF
-   * - e2
-     - 8 fF
-     - 27.53 fF
-     - 47.85 fF
-   * - emit
-     - none
-     - 35.48 fF
-     - 62.22 fF
-   * - rfout
-     - 10 fF
-     - 18.89 fF
-     - 27.59 fF
-
-The couplings are largest between e2 and emit, across R_O, which is now an
-80 um wide stripe of 2.5 ohm, and between emit and rfout beside C_OUT. Both
-lie in the output network, which L_E2 tunes. Of the tank's total, about
-4 fF couples to iref_cb, whose bus runs 1 um from the tank bus. A lone Metal2 line 90 um long, extracted by
-hand with the kit's Magic setup, gave 8.3 fF at a width of 1.2 um and 7.3 fF at
-0.6 um, so the tank bus along the twelve units of the input row carries most
-of the tank's capacitance, and a narrower bus would gain little.
+L_E1 and L_E2 in the bench are those of ``bench/dut.sp`` (0.5 nH and 0.9 nH).
+L_C1 is 0.59 nH in this bench, re-centred on the compact drawing's
+extraction. With the 0.4145 nH of ``bench/dut.sp`` the core alone peaked at
+34 GHz at tt (32.5 GHz at slow_hot, 35.5 GHz at fast_cold), because the tank
+lost most of its wiring. IC2 is higher here than in the whole LNA, because the
+fixed 310 uA does not sag with the DAC's iref_ef output.
 
 Not checked
 -----------
 
-The kit's density and antenna rules are not run, the extraction holds no
-wire resistance or inductance, and the current density of the follower's
-collector bus and emitter strap (IC2 of 4.7 mA at tt and 4.9 mA at fast_cold in the whole LNA
-on lines 1.2 and 1.55 um wide) has not been checked against the kit's limits.
+The kit's density and antenna rules are not run, and the extraction holds no
+wire resistance or inductance. R_O's stripes are fed from one side along
+10 um of Metal1, and the collector and emitter straps of the follower are
+single thin lines, so their series resistance and the current density of the
+follower's straps (IC2 of 4.7 mA at tt) have not been checked against the
+kit's limits.

@@ -424,8 +424,8 @@ the slow corners (2.4 to 2.7 mA before), and it is 4.7 mA at tt.
      - 1.136 nH
      - 0.9 nH
 
-L_E1 (0.5 nH), C_OUT, R_Er2 and the unit counts are unchanged, and the size
-table at the top of ``layout/lna_core.py`` holds the same values.
+L_E1 (0.5 nH), C_OUT, R_Er2 and the unit counts are unchanged, and
+``layout/lna_core.py`` reads the same values from the stage schematics.
 
 Every figure in the table below is from the extracted core. S21 and the other
 S-parameter figures come from ``signoff sim -j 1 --out DIR
