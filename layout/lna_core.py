@@ -187,7 +187,9 @@ BASE_HALF = 0.975
 EMITTER = (-0.925, -0.785, 0.925, 0.77)
 CELL_HALF = 3.35
 
-# Input row: tank stacks and strap above, emit1 strap on the emitters, buses below
+# Input row: tank vias and strap above, emit1 strap on the emitters, buses below
+# The tank vias sit 1.7 um up, so that the strap's lower edge clears the emitter pads and no emit1
+# metal lies under the strap.
 TANK_VIA = 1.7
 TANK_STRAP = (TANK_VIA - 0.82, TANK_VIA + 0.82)
 EMIT1_STRAP = (-0.3, 0.3)
@@ -195,7 +197,6 @@ REFERENCE_COLLECTOR = (1.01, 1.6)
 BASE_BUS = (-5.8, -4.2)
 REFERENCE_BASE_BUS = (-7.8, -6.6)
 IREF_BUS = (-8.9, -8.3)
-TIE_TOP = (9.2, 10.8)
 TIE_BOTTOM = (-10.8, -9.2)
 RESISTOR_TOP = -11.7
 RING_LEFT = (1.0, 3.0)
@@ -479,7 +480,6 @@ box("Metal1", to_base[0], to_base[1], to_base[2], REFERENCE_BASE_BUS[1])
 box("Metal1", cb_end, REFERENCE_BASE_BUS[0], to_base[2], REFERENCE_BASE_BUS[1])
 box("Metal1", to_iref[0], to_iref[1], to_iref[2], IREF_BUS[1])
 stack("Metal1", "Metal4", to_iref[0], IREF_BUS[0], to_iref[2], IREF_BUS[1])
-rbr1_bottom = TIE_BOTTOM[1] - 0.6 - resistor_cell_height(rbr1) - 0.5
 
 # Run the iref_cb bus on Metal4 from the left pair to R_BR1, and hang C_REF1 under the left pair
 box("Metal4", drops[0] - 0.5, IREF_BUS[0], to_iref[2], IREF_BUS[1])
@@ -508,9 +508,8 @@ for k in range(rs_parts):
     rs_left.append(pins[0])
     rs_right.append(pins[-1])
 rs_top = rs_left[-1][3]
-riser = (in_plate[2] + 1.0, rs_y0, in_plate[2] + 1.6, rs_top)
 rs_middle = (rs_y0 + rs_top) / 2
-box("Metal1", riser[0], rs_y0, rs_left[0][2], rs_top)
+box("Metal1", in_plate[2] + 1.0, rs_y0, rs_left[0][2], rs_top)
 via_column("Metal1", "Metal5", in_plate[2] + 1.3, rs_middle)
 box("Metal5", in_plate[2] - 0.5, rs_middle - 0.4, in_plate[2] + 1.7, rs_middle + 0.4)
 

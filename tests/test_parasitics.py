@@ -1,7 +1,5 @@
 # Wiring capacitance tests
 
-from pathlib import Path
-
 import pytest
 
 from conftest import CASES, cli_error, cli_figures
