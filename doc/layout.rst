@@ -18,7 +18,10 @@ with an error that names the line where an instance cannot be parsed, a
 device that the floorplan draws is missing or one it has no place for is
 present, a unit has an Nx other than 1, a schematic rppd is already bent, or
 a new size no longer fits the floorplan (two parts would overlap, or a feed
-would miss its capacitor).
+would miss its capacitor). ``tests/test_layout_sizes.py`` draws the committed
+sizes and a smaller C_OUT, and checks that an unreadable size, a missing
+device, a unit of another size, a bent rppd or another model stops the script
+with its error and no GDS. Like the rules tests, it needs ``PYTHON_EXE``.
 
 The floorplan was drawn again with each of these changes to
 ``ef_stage`` and passed DRC and LVS (``signoff run signoff/lna_core.toml
