@@ -500,7 +500,9 @@ require(in_upper[0] < cb_main[-1] - 0.82, "C_IN's top plate misses the tank stra
 # Stand R_S's stripes against C_IN's bottom plate, turned so that the current runs outward
 rs, rs_parts = stripes(R_S, STRIPE)
 rs_width = resistor_cell_width(rs)
-rs_x = in_plate[2] + 1.6 + R_S[1] + 0.43
+rb2 = resistor(R_B2, folds(R_B2[1], ends_apart=True))
+# Move R_S out where needed so that R_B2, which hangs under it, clears R_BR1.
+rs_x = max(in_plate[2] + 1.6 + R_S[1] + 0.43, rbr1_right + 0.6 + resistor_cell_width(rb2))
 rs_y0 = in_plate[1] + 2.0
 rs_left, rs_right = [], []
 for k in range(rs_parts):
@@ -509,9 +511,10 @@ for k in range(rs_parts):
     rs_right.append(pins[-1])
 rs_top = rs_left[-1][3]
 rs_middle = (rs_y0 + rs_top) / 2
-box("Metal1", in_plate[2] + 1.0, rs_y0, rs_left[0][2], rs_top)
-via_column("Metal1", "Metal5", in_plate[2] + 1.3, rs_middle)
-box("Metal5", in_plate[2] - 0.5, rs_middle - 0.4, in_plate[2] + 1.7, rs_middle + 0.4)
+rs_feed = rs_left[0][0] - 0.35
+box("Metal1", rs_feed - 0.3, rs_y0, rs_left[0][2], rs_top)
+via_column("Metal1", "Metal5", rs_feed, rs_middle)
+box("Metal5", in_plate[2] - 0.5, rs_middle - 0.4, rs_feed + 0.4, rs_middle + 0.4)
 
 # Follower column: Q2 turned so that its bases face R_S, Qr2 below it
 q2_x = rs_right[0][2] + 0.8 + CELL_HALF
@@ -608,7 +611,6 @@ require(to_iref2[2] + 1.0 < ground_x, "R_BR2 runs into the column's ground strap
 rbr2_bottom = bias_top - 2.6 - resistor_cell_height(rbr2) - 0.5
 
 # Hang R_B2 from the b2 bar left of Qr2, its iref_ef end joined on Metal2 under R_BR2
-rb2 = resistor(R_B2, folds(R_B2[1], ends_apart=True))
 rb2_x = q2_x - CELL_HALF - 1.0 - resistor_cell_width(rb2)
 require(rb2_x > in_plate[2] + 0.6, "R_B2 runs into C_IN")
 rb2_top = rs_y0 - 0.9
@@ -693,8 +695,10 @@ box("Metal1", ground_x, RING_BOTTOM[0], ground_x + 2.0, re2_tie[1])
 label("Metal1", "vss", sum(RING_LEFT) / 2, TIE_BOTTOM[0])
 
 # Tie the bottom plates of C_B1, C_REF1, C_REF2 and C_F2 to the ring
+# Keep each strap under 30 um wide, beyond which Metal5 needs slits.
 for plate in (b1_plate, ref1_plate, ref2_plate, f2_plate):
-    box("Metal5", plate[0] + 1.0, RING_BOTTOM[0], plate[2] - 1.0, plate[1])
+    middle, half_width = (plate[0] + plate[2]) / 2, min(10.0, (plate[2] - plate[0]) / 2 - 1.0)
+    box("Metal5", middle - half_width, RING_BOTTOM[0], middle + half_width, plate[1])
 
 # Run a TopMetal2 ground bar along the bottom ring for the ground bump
 stack("Metal1", "TopMetal2", RING_LEFT[0], RING_BOTTOM[0], right_end, RING_BOTTOM[1])
