@@ -26,8 +26,9 @@ with its error and no GDS. Like the rules tests, it needs ``PYTHON_EXE``.
 The floorplan was drawn again with each of these changes to
 ``ef_stage`` and passed DRC and LVS (``signoff run signoff/lna_core.toml
 --only lvs,drc`` in a copy of the project): C_OUT of 25 um, R_Er2 halved and
-doubled, R_O of 40 um and 120 um, R_S of 12 um, R_B2 halved and doubled, and
-R_BR2 halved and doubled.
+doubled, R_O of 40 um and 120 um and 1 um long, R_S of 12 um and 1 um long,
+R_E2 of 20 um, R_B2 halved and doubled, R_BR2 halved and doubled, C_IN of
+12 um and 25 um, C_F2 of 35 um and C_VDD of 25 um.
 
 .. image:: lna_core_layout.png
    :width: 100%
@@ -235,7 +236,7 @@ drawing misses (see the failure note on the wiring budgets).
    * - LVS
      - match
    * - Extraction
-     - 253.4 fF of wiring capacitance, no resistance (parasitics "c")
+     - 253.0 fF of wiring capacitance, no resistance (parasitics "c")
    * - Planted fault
      - caught by LVS
 
@@ -273,8 +274,8 @@ drawing misses (see the failure note on the wiring budgets).
      - 24.08 fF
    * - follower's base side (b2_in, b2)
      - at most 8 fF
-     - **11.52 fF**
-     - 8.21 fF
+     - **11.54 fF**
+     - 8.23 fF
      - 21.15 fF
    * - follower's output (e2, emit)
      - at most 25 fF
@@ -337,7 +338,7 @@ on the whole LNA in ``signoff/etavolt.toml``.
    * - fast_cold
      - 22.02 dB
      - 29.5 GHz
-     - 19.05 dB
+     - 19.06 dB
      - 534 uA
      - 6082 uA
 

@@ -39,7 +39,7 @@ on the commit named, and the last one also by the ``parasitics`` bench in
        1.7 um, thin straps on R_S and Q2's bases, C_OUT held 8 um from C_VDD
        (the drawing as committed with this note)
      - 11.40 fF
-     - 11.52 fF
+     - 11.54 fF
      - 34.87 fF
 
 Cause
