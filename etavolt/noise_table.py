@@ -17,6 +17,9 @@ SOURCE = "rsrc"
 # Contributions must add up to the total within this fraction of its power.
 SUM_TOLERANCE = 0.01
 
+# Two-terminal devices whose ends the extraction may list in either order
+SYMMETRIC = ("rppd", "rsil", "rhigh", "cap_cmim")
+
 
 def contribution_deck(deck):
     """The noise bench's run deck with every device's contribution printed."""
@@ -82,8 +85,15 @@ def extracted_signatures(cells):
             inside = None
         elif inside == "lna_core" and words[0][0] in "Xx":
             nets = tuple(word.lower() for word in words[1:] if "=" not in word)
-            signatures[words[0].lower()] = nets
+            signatures[words[0].lower()] = canonical(nets)
     return signatures
+
+
+def canonical(nets):
+    """Nets then model, with a two-terminal device's ends in sorted order."""
+    if nets and nets[-1] in SYMMETRIC and len(nets) >= 3:
+        return tuple(sorted(nets[:2])) + nets[2:]
+    return nets
 
 
 def schematic_signatures(design):
@@ -107,7 +117,7 @@ def schematic_signatures(design):
             nets = [word for word in words[1:] if "=" not in word]
             model = nets.pop()
             nets = tuple(mapping.get(net, f"{instance}_{net}") for net in nets) + (model,)
-            names[nets] = f"{instance}.{ARRAY_INDEX.sub('', words[0])}"
+            names[canonical(nets)] = f"{instance}.{ARRAY_INDEX.sub('', words[0])}"
     return names
 
 

@@ -39,6 +39,8 @@ def test_schematic_names_follow_the_nets():
     assert labels["x26"] == labels["x27"] == "xcb.xq1"
     assert labels["x3"] == labels["x6"] == "xef.xr_s"
     assert labels["x30"] == "xef.xq2"
+    # the extraction lists R_B2's ends the other way round
+    assert labels["x22"] == "xef.xr_b2"
 
 
 def test_a_part_counted_as_a_device_breaks_the_sum(tmp_path):
