@@ -327,6 +327,8 @@ def stripes(size, widest):
     """A wide rppd as parallel stripes of at most widest: (stripe cell, count)."""
     width, length = size
     count = math.ceil(width / widest - 1e-9)
+    require(abs(width / count - snap(width / count)) < 1e-9,
+            f"an rppd of w={width:g} splits into {count} stripes off the 5 nm grid")
     return resistor((width / count, length)), count
 
 
@@ -494,7 +496,7 @@ stack("Metal4", "TopMetal1", *iref_stack)
 box("TopMetal1", iref_stack[0], ref1_upper[3] - 1.0, iref_stack[2], iref_stack[3])
 
 # Draw C_IN over the row's right end, its top plate on a short rise from the tank strap
-in_plate, in_upper = capacitor(C_IN, cb_main[-1] - 2.5, TANK_STRAP[1] + 1.0)
+in_plate, in_upper = capacitor(C_IN, cb_main[-1] - 2.5, TANK_STRAP[1] + 1.1)
 box("TopMetal1", cb_main[-1] - 0.82, TANK_STRAP[0], cb_main[-1] + 0.82, in_upper[1] + 1.0)
 require(in_upper[0] < cb_main[-1] - 0.82, "C_IN's top plate misses the tank strap")
 
