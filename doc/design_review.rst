@@ -218,3 +218,148 @@ schematic and judged again on the extracted ``lna_core``.
      - own rows ``bias_loop_margin``, ``bias_startup_loop_margin``,
        ``supply_step_settle``, ``supply_step_ringing``, ``bias_start_draw``,
        ``bias_release`` and ``bias_dac_headroom``
+
+Review of the drawn core
+------------------------
+
+The drawn core of commit 3a02632 was read as netlists, layout and results,
+and run at points of the specification's ranges beyond the sign-off corners
+and over mismatch samples. The revised architecture then moved the budgets
+onto the extracted core and set wiring budgets for the layout. Cases 31, 36
+and 37 concern the gain step, which is later work and is not built. The
+figures in the last column come from ``signoff run -j 8
+signoff/etavolt.toml`` and ``signoff run -j 2 signoff/lna_core.toml`` on
+commit c64a2a0, and from ``make grid`` (grid note), all run on 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 20
+     - S21 falls to 9.96 dB at ff, 1.08 V, -20 C, because the passband peaks
+       6 dB above its edges and the corners move its centre.
+     - high
+     - The compact drawing took 14 fF off the tank, so L_C1 grew to
+       0.682 nH and the stages were re-centred. The specification's 10 dB
+       holds at every corner (10.45 dB least, at slow_hot). The 11 dB target
+       misses at slow_hot and at the grid points that the grid note lists,
+       after the attempts in the failure note "S21 target on the compact
+       core".
+     - ``s21`` row; ``make grid``; pending row ``targets:s21_grid``
+   * - 21
+     - NF exceeds 5.0 dB at slow_hot and at hot points with typical HBTs.
+     - high
+     - The compact tank cut L_C1's loss from 0.46 to 0.28 of F - 1 at
+       slow_hot (noise table in the RF stages note). NF is 4.79 dB at
+       slow_hot and 3.93 dB at tt.
+     - ``nf`` row; ``make grid`` against 4.8 dB
+   * - 22
+     - No row judges mismatch on the RF path, and one of five samples at
+       slow_hot has S21 under 10 dB.
+     - medium
+     - Own rows on S21 over 5 samples at slow_hot and fast_cold and on NF
+       over 5 samples at slow_hot. Both are met (S21 10.12 dB least, NF
+       4.90 dB greatest).
+     - own rows ``s21_mismatch`` and ``nf_mismatch``
+   * - 23
+     - A noise run's operating point settles in the core's zero state on one
+       mismatch sample, so the sample gives no figure.
+     - medium
+     - Every RF bench reaches its operating points by a transient start of
+       the supplies (``bench/start_supplies.sp``). The trim search's guard
+       still voids a sample whose core stays off.
+     - ``nf_mismatch``: all 5 samples give a figure
+   * - 24
+     - The drawn core's wiring puts 24 fF on the tank, 22 fF behind C_IN and
+       62 fF on the follower's output, because Qr1 was interleaved with Q1
+       and the buses ran beside the tank.
+     - high
+     - Q1 at the least clean pitch with Qr1 split over its two ends, the
+       tank on TopMetal1 straight over Q1's collectors, a small C_IN and R_O.
+       The tank carries 9.81 fF, the base side 7.45 fF and the output node
+       24.70 fF.
+     - own rows ``tank_wiring``, ``follower_base_wiring`` and
+       ``follower_output_wiring`` in ``signoff/lna_core.toml``
+   * - 25
+     - The iref_ef cells run in triode at every corner, so IC2 follows VDD
+       rather than the code.
+     - high
+     - L_E2 of 0.2 nH and IC2 of 3.5 mA lower the cells' drain. At code 1000
+       they keep 25 mV at tt and 182 mV at fast_cold. The 1.08 V corners
+       are printed (case 32).
+     - own row ``bias_dac_headroom_ef``; printed rows
+       ``bias_dac_headroom_ef_slow`` and ``bias_dac_headroom_ef_hi``
+   * - 26
+     - IC2 rests on L_E2's DC resistance in the bench model, which a real
+       inductor lacks.
+     - high
+     - L_E2 is 0.2 nH, so its DC share is small. A bench inductor model with
+       ind_q10's impedance at 28 GHz and a tenth of its DC resistance moves
+       IC2 by 1.96% and gives 5.55 mW at tt.
+     - own rows ``ic2_inductor_dc`` and ``power_inductor_dc``
+   * - 27
+     - The pending reason for nf quoted a superseded schematic figure.
+     - low
+     - The nf row is met and has left the pending list. Every pending
+       reason and failure note quotes its run.
+     - ``signoff/pending``
+   * - 28
+     - The model ties IC2 to IC1, so it misses IC2's fall at 1.08 V.
+     - medium
+     - IC2 has its own law, fitted from the bias chain against code and
+       VDD. At tt and 1.08 V, off the fit, the model's S21 is 0.09 dB and
+       its IE2 0.86% from the transistors.
+     - own rows ``model_off_fit`` and ``model_ic2_off_fit``
+   * - 29
+     - bias_drift_pct is measured before any stimulus, and what ic1_source
+       checks is not said.
+     - low
+     - The drift compares IC1 before the tone with IC1 3 ns after it. The
+       README says that ic1_source checks that the input's DC block is in
+       place and open at DC.
+     - ``function`` bench; README
+   * - 30
+     - The tone's gain window starts before the envelope has settled.
+     - low
+     - ``etavolt.tone`` takes the gain over the settled cycles only.
+     - ``function`` rows; ``tests/test_tone.py``
+   * - 32
+     - At 1.08 V and -20 C with slow HBTs no sizing saturates the iref_ef
+       cells.
+     - high
+     - Their margin is printed at the slow corners, and IC2 there (2.2 to
+       2.6 mA) is the floor at which S21, NF and K are judged.
+     - printed rows; ``s21``, ``nf`` and ``k`` at slow_cold and slow_hot
+   * - 33
+     - A window on IC2 across the grid cannot hold, because IC2 is PTAT by
+       design.
+     - medium
+     - IC2 is recorded at every grid point and judged through the RF rows.
+     - grid note
+   * - 34
+     - On-chip degeneration large enough to make IC2 independent of the
+       inductor's DC resistance does not fit the reference stack.
+     - high
+     - The inductor's DC share was made small instead (case 26).
+     - ``ic2_inductor_dc``, ``power_inductor_dc``
+   * - 35
+     - The cells' margin at code 1111 at tt and the on-chip drop of case 34
+       cannot both hold.
+     - high
+     - The row sits at code 1000 at tt and fast_cold. Code 1111 is printed
+       (-15 mV at tt).
+     - ``bias_dac_headroom_ef``, ``bias_dac_headroom_ef_hi``
+   * - 38
+     - With the wiring taken away, the core's K falls to -2.5 near 40 GHz,
+       so stability rests on the wiring.
+     - high
+     - R_O of 7.3 ohm and two Q2 units were chosen on the compact
+       extraction with the schematic checked beside it. K at tt is 4.17 on
+       the extraction, and the grid note records K from 1 to 60 GHz with
+       the schematic's beside it.
+     - ``k`` and ``delta`` rows; grid note

@@ -220,11 +220,10 @@ Results
 -------
 
 Every figure in this section comes from one run of ``signoff run -j 2
-signoff/lna_core.toml`` after ``make layout``, on the drawing committed with
-this note (16 npn13G2 units, 173.7 by 132.8 um, 23,062 um2 of device area as
+signoff/lna_core.toml`` after ``make layout`` on 2026-12-24, on commit
+c64a2a0 (15 npn13G2 units, 179.1 by 138.5 um, 24,802 um2 of device area as
 LVS counts it, against 263.7 by 117.2 um and 30,901 um2 for the interleaved
-drawing). The run ended SIGNOFF FAIL on the three wiring rows alone, which the
-drawing misses (see the failure note on the wiring budgets).
+drawing of commit 3a02632). The run ended SIGNOFF PASS.
 
 .. list-table:: Checks
    :header-rows: 1
@@ -236,7 +235,7 @@ drawing misses (see the failure note on the wiring budgets).
    * - LVS
      - match
    * - Extraction
-     - 253.0 fF of wiring capacitance, no resistance (parasitics "c")
+     - 239.0 fF of wiring capacitance, no resistance (parasitics "c")
    * - Planted fault
      - caught by LVS
 
@@ -251,13 +250,13 @@ drawing misses (see the failure note on the wiring budgets).
      - 10.91 um
    * - ``m1_faults`` (least space beside wide Metal1)
      - 0
-     - 0 (0.22 um)
+     - 0
    * - ``mn_faults`` (least space beside wide Metal2 to Metal5)
      - 0
-     - 0 (0.6 um)
+     - 0
    * - ``tm2_faults``
      - 0
-     - 0 (no other TopMetal2 within 50 um of the ground bar)
+     - 0
 
 .. list-table:: Wiring per node (``parasitics``, no corners)
    :header-rows: 1
@@ -265,54 +264,47 @@ drawing misses (see the failure note on the wiring budgets).
    * - Node
      - Budget
      - Drawn core
-     - Of it to ground
      - Interleaved drawing
    * - tank
      - at most 10 fF
-     - **11.40 fF**
-     - 7.32 fF
+     - 9.81 fF
      - 24.08 fF
    * - follower's base side (b2_in, b2)
      - at most 8 fF
-     - **11.54 fF**
-     - 8.23 fF
+     - 7.45 fF
      - 21.15 fF
    * - follower's output (e2, emit)
      - at most 25 fF
-     - **34.87 fF**
-     - 21.06 fF
+     - 24.70 fF
      - 95.72 fF
    * - emit1
      - printed
      - 12.28 fF
-     - 6.78 fF
      - 18.84 fF
    * - rfin
      - printed
      - 3.33 fF
-     - 2.12 fF
      - 3.35 fF
    * - rfout
      - printed
-     - 24.35 fF
-     - 19.85 fF
+     - 30.72 fF
      - 27.59 fF
 
-The last column is the same bench run by hand on the extraction of the
-interleaved drawing (commit 3a02632). Figures in bold miss their budget. Of
-the tank's 11.40 fF, 1.73 fF couples to emit1, most of it inside the npn13G2
-cells, and 1.53 fF is C_IN's top plate facing its bottom plate. Of the base
-side, about 4.7 fF is C_IN's bottom plate to the substrate. The output node
-carries R_O's heads, 80 um of them on each side, which face each other across
-0.5 um of resistor (4.7 fF between e2 and emit), and C_OUT's top plate, which
-couples 4.5 fF to rfout.
+The last column is the same bench run on the extraction of the interleaved
+drawing. The first compact drawing, with the follower of that time (C_IN of
+18 um, R_S of 7.6 um, R_O of 80 um), missed all three budgets (11.40, 11.54
+and 34.87 fF, see the failure note on the wiring budgets). The re-sized
+follower (C_IN of 10 um, R_S of 5.6 um, R_O of 27 um) put less metal on both
+sides, and C_E2 (9 um) was added under C_OUT, right of C_VDD, with its top
+plate joined to C_OUT's and its bottom plate to C_VDD's.
 
 The core gain bench (``layout/core_gain.sp``) drives the extracted core alone
-with the bench inductors, the pad and bump models, 50 ohm ports, and fixed
-reference currents of 105 uA and 310 uA, near the trim DAC's output at its
-nominal code 0111. Its row, ``core_peak_gain``, asks only that the extracted
-core still amplify in the band. The S21 rows of the specification are judged
-on the whole LNA in ``signoff/etavolt.toml``.
+with the bench inductors of ``bench/dut.sp`` (L_E1 0.5 nH, L_C1 0.682 nH,
+L_E2 0.2 nH), the pad and bump models, 50 ohm ports, and fixed reference
+currents of 105 uA and 310 uA, near the trim DAC's output at its nominal code
+0111. Its row, ``core_peak_gain``, asks only that the extracted core still
+amplify in the band. The S21 rows of the specification are judged on the
+whole LNA in ``signoff/etavolt.toml``.
 
 .. list-table:: Core gain bench (``core_gain``)
    :header-rows: 1
@@ -324,30 +316,26 @@ on the whole LNA in ``signoff/etavolt.toml``.
      - IC1
      - IC2
    * - tt
-     - 19.32 dB
+     - 16.84 dB
      - 28.5 GHz
-     - 19.13 dB
+     - 16.46 dB
      - 529 uA
-     - 5233 uA
+     - 3786 uA
    * - slow_hot
-     - 16.00 dB
-     - 27 GHz
-     - 15.39 dB
+     - 13.40 dB
+     - 27.5 GHz
+     - 13.13 dB
      - 518 uA
-     - 4346 uA
+     - 3268 uA
    * - fast_cold
-     - 22.02 dB
-     - 29.5 GHz
-     - 19.06 dB
+     - 19.84 dB
+     - 30 GHz
+     - 16.65 dB
      - 534 uA
-     - 6082 uA
+     - 4469 uA
 
-L_E1 and L_E2 in the bench are those of ``bench/dut.sp`` (0.5 nH and 0.9 nH).
-L_C1 is 0.59 nH in this bench, re-centred on the compact drawing's
-extraction. With the 0.4145 nH of ``bench/dut.sp`` the core alone peaked at
-34 GHz at tt (32.5 GHz at slow_hot, 35.5 GHz at fast_cold), because the tank
-lost most of its wiring. IC2 is higher here than in the whole LNA, because the
-fixed 310 uA does not sag with the DAC's iref_ef output.
+IC2 is higher here than in the whole LNA, because the fixed 310 uA does not
+sag with the DAC's iref_ef output.
 
 Not checked
 -----------
@@ -356,5 +344,5 @@ The kit's density and antenna rules are not run, and the extraction holds no
 wire resistance or inductance. R_O's stripes are fed from one side along
 10 um of Metal1, and the collector and emitter straps of the follower are
 single thin lines, so their series resistance and the current density of the
-follower's straps (IC2 of 4.7 mA at tt) have not been checked against the
+follower's straps (IC2 of 3.5 mA at tt) have not been checked against the
 kit's limits.

@@ -313,3 +313,16 @@ out the cells' extra loss of headroom there. Q1's base resistance for noise is t
 the kit's model card at typical at every corner. The compression clips each
 stage's current at zero and leaves out the follower's earlier bend at low
 IC2, which the table above shows.
+
+On the compact core
+-------------------
+
+The core was redrawn and the follower re-sized after the figures above were
+recorded. ``signoff run -j 8 signoff/etavolt.toml`` on commit c64a2a0
+(2026-12-24) gives an S21 error at 28 GHz of 0.07 dB at tt, 0.09 dB at
+slow_cold, 0.06 dB at slow_hot and 0.06 dB at fast_cold, and at tt and 1.08 V,
+off the fit, 0.09 dB of S21 and 0.86% of IE2. ``model/etavolt_lna_tt.svh``
+was refitted from the model bench at tt on the same commit. The model's NF at
+tt reads 3.61 dB against the noise bench's 3.93 dB, which is more than the
+0.3 dB that its test allows, so that test is an expected failure and the miss
+is on the pending list. The crossings tables above were not rerun.

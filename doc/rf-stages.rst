@@ -306,12 +306,14 @@ Noise contributors
 ------------------
 
 The table gives each instance's share of the output noise power at 28 GHz and
-its part of F - 1 (the source's part is 1). It was made from a copy of the
-noise bench's run deck of ``signoff sim signoff/etavolt.toml noise --corner
-CORNER``, with the noise line changed to ``noise v(pout) vsrc lin 1 28e9 28e9
-1`` followed by ``print all``. The squares of every device's contribution were
-summed by instance, and arrays (xq1_1 to xq1_8) were summed together. The sums
-give the same NF as the bench (4.13 dB and 4.97 dB).
+its part of F - 1 (the source's part is 1), for the compact core as committed
+(L_C1 of 0.682 nH). It was printed by ``make noise-table CORNER=tt`` and
+``make noise-table CORNER=slow_hot`` on 2026-12-24 on commit c64a2a0.
+``python -m etavolt.noise_table`` reruns the noise bench's own deck with every
+device's contribution printed, sums the squares by instance, names the
+extracted core's devices by the nets that they share with the schematic, and
+adds the arrays (xq1_1 to xq1_8) together. The sums give the bench's NF
+(3.93 dB and 4.79 dB).
 
 .. list-table::
    :header-rows: 1
@@ -323,60 +325,56 @@ give the same NF as the bench (4.13 dB and 4.97 dB).
      - slow_hot, share
      - slow_hot, F - 1
    * - Q1 (8 units)
-     - 39.3%
-     - 1.02
-     - 45.3%
-     - 1.42
+     - 37.5%
+     - 0.93
+     - 43.7%
+     - 1.32
    * - source (rsrc, 290 K)
-     - 38.7%
+     - 40.4%
      - 1.00
-     - 31.9%
+     - 33.2%
      - 1.00
    * - L_C1 loss
-     - 10.6%
-     - 0.27
-     - 10.7%
-     - 0.34
-   * - Q2 (3 units)
-     - 5.1%
-     - 0.13
-     - 6.4%
+     - 9.1%
+     - 0.23
+     - 9.1%
+     - 0.28
+   * - Q2 (2 units)
+     - 5.0%
+     - 0.12
+     - 6.6%
      - 0.20
    * - L_E1 loss
-     - 3.3%
-     - 0.09
-     - 3.2%
+     - 4.0%
      - 0.10
+     - 3.7%
+     - 0.11
    * - R_S
-     - 1.4%
-     - 0.04
-     - 1.2%
-     - 0.04
+     - 2.2%
+     - 0.06
+     - 1.5%
+     - 0.05
    * - R_B2
      - 1.0%
      - 0.03
-     - 0.9%
+     - 1.0%
      - 0.03
-   * - R_O
-     - 0.3%
-     - 0.01
-     - 0.2%
-     - 0.01
 
-At slow_hot, Q1's part splits into collector shot noise (0.78), the base
-resistances rbi, rbp and rbx (0.23, 0.15 and 0.11), the emitter resistance
-(0.10), the collector resistance (0.04) and the substrate resistance (0.02),
-from the same run with the components of the eight units summed. At tt the
-shot noise is 0.60.
+On the drawn core of commit 3a02632 the same run gave 4.49 dB at tt and
+5.33 dB at slow_hot, with L_C1's loss at 0.37 and 0.46 of F - 1 and R_S at
+0.15 and 0.16. The compact drawing took 14 fF off the tank, so L_C1 grew from
+0.4145 nH to 0.682 nH and its loss fell, and everything after the tank weighs
+less against the tank's larger resistance.
 
 Operating point in the benches
 ------------------------------
 
-The sparam, noise, function and p1db benches carry nodesets on the bias nodes.
-Without them the first operating point of the trim search fails at some
-corners and sizes, and the run is voided. The nodesets are released after the
-first iteration, so they do not change any figure. See the failure note
-"Operating point lost at hot corners".
+The sparam, noise, function, p1db and noise_sweep benches and the model's
+whole-LNA deck include ``bench/start_supplies.sp``, which makes every
+operating point a 60 us transient start of the supplies with gear integration
+and a reltol of 1e-4. A plain operating point could settle with the PTAT core
+in its zero state on a mismatch sample. See the failure note "Operating point
+lost on a mismatch sample".
 
 Extracted core
 --------------
@@ -812,3 +810,39 @@ With no wiring and today's L_C1, the tank resonates near 45 GHz at fast_cold,
 where K falls to 0.77 at 45 GHz. The failure note "S21 on the drawn core with
 the new follower bias" records the attempts and the figures with L_C1
 re-centred.
+
+Compact core
+------------
+
+The core was redrawn compactly (see the layout note), which cut the wiring on
+the tank from 24 fF to 9.8 fF, behind C_IN from 21 fF to 7.5 fF and on the
+follower's output node from 96 fF to 24.7 fF. The stages were then re-centred
+on that extraction with the follower bias above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Value
+     - Reason
+   * - L_C1
+     - 0.682 nH (was 0.4145 nH)
+     - centres the band between the 30 GHz edge at slow_hot and the 26 GHz edge at fast_cold over the mismatch samples
+   * - C_IN
+     - 0.15 pF, 10 um (was 0.49 pF)
+     - its Metal5 bottom plate is most of the wiring behind C_IN, and 0.15 pF is still four times the follower's input
+   * - R_S
+     - 35 ohm, 5.6 um (was 26 ohm)
+     - hides more of the follower's input from the tank, lifts the band and gains about 0.4 dB at the band edges
+   * - R_O
+     - 7.3 ohm, 27 um (was 11 ohm)
+     - gains about 0.8 dB at the band edges and keeps K at 1.7 at fast_cold with no wiring; wider adds too much to the output node
+   * - R_Er2
+     - 593 ohm, 2 by 4.3 um (was 526 ohm)
+     - IC2 of 3.5 mA at tt, with 25 mV of iref_ef cell margin at code 1000
+
+The variants tried on the way (C_IN of 18, 14, 12 and 10 um, R_S of 16, 26
+and 35 ohm, R_O of 11 and 7 ohm, IC2 of 3.0 to 3.5 mA, C_E2 of 8 and 9 um and
+L_C1 from 0.61 to 0.71 nH) are in the failure note "S21 target on the compact
+core". The figures of the committed design over the sign-off corners are in
+the README, and over the 27-point PVT grid in the grid note.

@@ -72,3 +72,12 @@ None in the floorplan: attempt 3 gives each node the least metal that joins
 its devices. The rows stay open with the figures of attempt 3. They close
 only with smaller devices on the nodes: a narrower R_O or R_S, a smaller C_IN
 or C_OUT, or fewer Q1 units, which are choices of the stage schematics.
+
+Later
+-----
+
+The follower's re-centred sizes met all three budgets on the same floorplan:
+C_IN of 10 um put less Metal5 behind C_IN, R_S of 5.6 um and R_O of 27 um
+left less metal on their nodes. ``signoff run -j 2 signoff/lna_core.toml`` on
+commit c64a2a0 printed 9.81 fF on the tank, 7.45 fF behind C_IN and 24.70 fF
+on the follower's output node, and ended SIGNOFF PASS.

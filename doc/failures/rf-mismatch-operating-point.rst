@@ -82,3 +82,14 @@ The trim bench (``etavolt/trim.py``) includes the search but not this start,
 because its supplies carry a ramp from 0 V for its closing power-up, and the
 transient start holds a source with a waveform at its value at time 0: with
 the start in the search, every trial of the trim bench read 0 uA.
+
+Later
+-----
+
+On the compact core's first re-sized variants the transient start itself
+stopped on ``timestep too small`` after a NaN in the HBTs' self-heating, at
+several corners and on one mismatch sample at slow_hot, while other sizes
+ran. The failure came and went with small changes of the step and length of
+the start. ``option method=gear reltol=1e-4`` in ``bench/start_supplies.sp``
+ran every variant, corner and sample since, including the sign-off run of
+commit c64a2a0. The guard of the trim search is unchanged.

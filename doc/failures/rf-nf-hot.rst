@@ -159,3 +159,15 @@ reach of the sizes. Q1's own noise (1.35 to 1.43 of F - 1) is fixed by IC1 and t
 already near its floor. Closing the row needs a change of the architecture,
 for example gain ahead of the lossy tank, or a larger IC1 with the input match
 made by the input network instead of 1/gm, which would need its own review.
+
+On the compact core
+-------------------
+
+The compact drawing (commit c64a2a0) met the specification's 5.0 dB at every
+sign-off corner: 4.79 dB at slow_hot and 3.93 dB at tt in ``signoff run -j 8
+signoff/etavolt.toml`` on 2026-12-24, and 4.81 to 4.90 dB over the 5
+mismatch samples at slow_hot. The tank's wiring fell from 24 fF to 9.8 fF, so
+L_C1 grew to 0.682 nH, and its loss fell from 0.46 to 0.28 of F - 1 at
+slow_hot (see the RF stages note, Noise contributors). The row left the
+pending list. The architecture's 4.8 dB target is checked point by point in
+the grid note.

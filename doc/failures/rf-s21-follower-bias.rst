@@ -77,3 +77,11 @@ Fix
 Not fixed on the present layout. The S21 rows rest on the compact redraw of
 ``lna_core``, whose lighter tank gives the resistance that the new output
 network and R_O take, and on L_C1 re-centred for it.
+
+Later
+-----
+
+On the compact core, with L_C1 re-centred at 0.682 nH and the follower
+re-sized (C_IN 0.15 pF, R_S 35 ohm, R_O 7.3 ohm, IC2 3.5 mA), S21 is 10.45 to
+12.16 dB over the sign-off corners (``signoff run -j 8 signoff/etavolt.toml``
+on commit c64a2a0). See the failure note "S21 target on the compact core".
