@@ -231,3 +231,68 @@ sign-off corners gave the same figures as before the change.
 S21 holds 10 dB at every crossing, at least 10.38 dB, with as little margin
 as at the corners. S22 misses the stretch row's -8 dB everywhere, as at the
 corners.
+
+On the compact core
+-------------------
+
+The short benches were run again at the six crossings on commit c64a2a0 on
+2026-12-24, each as ``signoff sim -j 1 --samples 0 --out DIR
+bench/crossings.toml BENCH --corner CROSSING``, eight at a time. The RF rows
+hold at every crossing: S21 from 26 to 30 GHz is 10.68 dB at least
+(slowhbt_fastrc_hot), NF 4.76 dB at most (slowhbt_fastrc_hot), S11
+-11.60 dB at most, K 2.72 at least and abs(delta) 0.868 at most. Start-up
+settles within 0.44 us, the PTAT loop stays 9.7 dB below unity, and the
+supply step settles within 189 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - S21 least (dB)
+     - NF (dB)
+     - K least
+     - IC2 (mA)
+     - iref_ef margin, code 1000 (V)
+   * - slow_cold_hv
+     - 12.65
+     - 3.71
+     - 5.38
+     - 2.99
+     - met
+   * - fast_hot_lv
+     - 11.64
+     - 4.18
+     - 3.07
+     - 4.08
+     - -0.067
+   * - slowhbt_fastrc_cold
+     - 11.82
+     - 3.76
+     - 5.97
+     - 2.40
+     - -0.050
+   * - slowhbt_fastrc_hot
+     - 10.68
+     - 4.76
+     - 5.86
+     - 2.73
+     - no figure
+   * - fasthbt_slowrc_cold
+     - 11.80
+     - 3.22
+     - 3.04
+     - 3.79
+     - met
+   * - fasthbt_slowrc_hot
+     - 12.23
+     - 4.16
+     - 2.72
+     - 4.72
+     - met
+
+The iref_ef cells leave saturation at the two 1.08 V crossings, as at the
+1.08 V corners, where their row is printed only. The bias_chain bench does not
+converge at slowhbt_fastrc_hot: its operating point stops on a NaN in the
+HBTs' self-heating. That case is on the pending list. S21 misses the
+architecture's 11 dB target at slowhbt_fastrc_hot (10.68 dB) as it does at
+slow_hot.
