@@ -452,5 +452,6 @@ amount.
 Crossings
 ---------
 
-``make crossings`` was not rerun on the compact core in this round. The
-crossings note holds the figures of commit 3a02632.
+The short benches were run again at the six crossings of process against
+passives on the same commit (crossings note). Every RF row and target holds
+there but S21's 11 dB target at slowhbt_fastrc_hot (10.68 dB).
