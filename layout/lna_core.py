@@ -659,9 +659,16 @@ stack("TopMetal1", "TopMetal2", dc_upper[0] + 1.0, dc_upper[1] + 1.0, dc_upper[2
 
 # Hang C_E2 under C_OUT right of C_VDD, top plates joined on emit and bottom plates on vss
 e2_plate, e2_upper = capacitor(C_E2, vdd_plate[2] + GAP, out_plate[1] - GAP - (C_E2[1] + 1.2))
-require(e2_plate[2] <= out_plate[2] and e2_plate[1] >= vdd_plate[1], "C_E2 leaves the room under C_OUT")
+require(e2_plate[1] >= vdd_plate[1], "C_E2 leaves the room under C_OUT")
 box("Metal5", vdd_plate[2] - 1.0, e2_plate[1] + 1.0, e2_plate[0] + 1.0, e2_plate[3] - 1.0)
-box("TopMetal1", e2_upper[0] + 1.0, e2_upper[3] - 1.0, e2_upper[2] - 1.0, out_upper[1] + 1.0)
+if e2_upper[0] + 3.0 <= out_upper[2]:
+    box("TopMetal1", e2_upper[0] + 1.0, e2_upper[3] - 1.0, min(e2_upper[2], out_upper[2]) - 1.0, out_upper[1] + 1.0)
+else:
+    # Reach back along C_OUT's lower edge where C_OUT is narrower than C_VDD and C_E2 together.
+    join = (out_upper[2] - 3.0, out_upper[1] + 1.0, e2_upper[0] + 2.64, out_upper[1] + 2.64)
+    require(join[3] + 1.64 < landing[1], "C_E2's strap runs into the rfout landing")
+    box("TopMetal1", e2_upper[0] + 1.0, e2_upper[3] - 1.0, e2_upper[0] + 2.64, join[3])
+    box("TopMetal1", *join)
 
 # Stand R_E2's stripes under C_VDD, ground ends up on a tie, feet joined to C_F2 on TopMetal1
 re2, re2_parts = stripes(R_E2, WIDE_STRIPE)

@@ -30,18 +30,18 @@ def draw(tmp_path, edits=()):
 def test_committed_sizes_draw(tmp_path):
     result = draw(tmp_path)
     assert result.returncode == 0, result.stderr
-    assert "16 npn13G2 units" in result.stdout
+    assert "15 npn13G2 units" in result.stdout
     assert (tmp_path / "build/layout/lna_core.gds").stat().st_size > 0
 
 
 def test_smaller_c_out_draws(tmp_path):
-    result = draw(tmp_path, [("ef_stage.sp", "cap_cmim w=40.41u l=40.41u", "cap_cmim w=25u l=25u")])
+    result = draw(tmp_path, [("ef_stage.sp", "cap_cmim w=48u l=48u", "cap_cmim w=25u l=25u")])
     assert result.returncode == 0, result.stderr
 
 
 @pytest.mark.parametrize("name, old, new, message", [
-    ("ef_stage.sp", "xr_s b2_in b2 vss rppd w=7.6u", "xr_s b2_in b2 vss rppd w=7.6q", "ef_stage.sp:11: cannot read the size"),
-    ("ef_stage.sp", "xc_in tank b2_in cap_cmim w=18u l=18u", "xc_in tank b2_in cap_cmim w=18u", "xc_in has no l"),
+    ("ef_stage.sp", "xr_s b2_in b2 vss rppd w=5.6u", "xr_s b2_in b2 vss rppd w=5.6q", "ef_stage.sp:13: cannot read the size"),
+    ("ef_stage.sp", "xc_in tank b2_in cap_cmim w=10u l=10u", "xc_in tank b2_in cap_cmim w=10u", "xc_in has no l"),
     ("ef_stage.sp", "xc_vdd vdd vss cap_cmim", "* xc_vdd vdd vss cap_cmim", "no xc_vdd (cap_cmim) in ef_stage"),
     ("cb_stage.sp", "xq1_8  tank base emit1 vss npn13G2 Nx=1", "xq1_8  tank base emit1 vss npn13G2 Nx=2",
      "xq1_8 differs from the other xq1 units"),
