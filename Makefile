@@ -60,15 +60,22 @@ trim300: $(PYTHON) layout
 trim300-report: $(PYTHON)
 	$(PYTHON) -m etavolt.trim_range --samples 300 $(addprefix $(TRIM_OUT)/,$(TRIM_CORNERS))
 
-# draw the core with the kit's npn13G2 cell and PCells
+# draw every drawn block with the kit's npn13G2 cell and PCells, leaves before the top level
 # The kit's PCells load through KLAYOUT_PATH.
+DRAWN := lna_core
+
 layout:
 	@$(PYTHON_EXE) -c "import klayout.db" || { echo "error: $(PYTHON_EXE) has no klayout module; set PYTHON_EXE"; exit 1; }
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/lna_core.py
+	@for block in $(DRAWN); do \
+		echo "KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/$$block.py"; \
+		KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/$$block.py || exit 1; \
+	done
 
-# write the layout picture for the docs
+# write the layout pictures for the docs
 layout-png: layout
-	$(PYTHON_EXE) layout/png.py build/layout/lna_core.gds doc/lna_core_layout.png
+	@for block in $(DRAWN); do \
+		$(PYTHON_EXE) layout/png.py build/layout/$$block.gds doc/$${block}_layout.png || exit 1; \
+	done
 
 # run each block's shortest benches once at the crossings of process, supply, temperature and passives
 # The crossings stay outside CI. Each run's log is kept as build/crossings/CORNER.BENCH.log.
