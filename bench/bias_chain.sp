@@ -42,6 +42,20 @@ xle2 emit efoot2 ind_q10 l=0.2n
 rrfin rfin 0 50
 rrfout rfout 0 50
 
+* read saturation voltages and the start-up draw on bench replicas
+* The extracted blocks number their devices, so no device of theirs can be probed by name.
+* Each replica is one unit of its cell, at its cell's gate and drain voltages from its own
+* supply, so its vdss is the cell's and its current reaches no measured branch.
+vreplica vdd vdd_replica 0
+xreplica_core replica_base pbias vdd_replica vdd_replica sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+ereplica_core replica_base 0 xbias.base 0 1
+xreplica_cb replica_cb pbias vdd_replica vdd_replica sg13_lv_pmos w=14.82u l=1u ng=4 as=3.78p ad=2.52p ps=9.45u pd=1.36u
+ereplica_cb replica_cb 0 iref_cb 0 1
+xreplica_ef replica_ef pbias vdd_replica vdd_replica sg13_lv_pmos w=43.15u l=1u ng=12 as=8.56p ad=7.34p ps=11.95u pd=4.08u
+ereplica_ef replica_ef 0 iref_ef 0 1
+xreplica_pulldown replica_sense vdd 0 0 sg13_lv_nmos w=0.15u l=40u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+ereplica_sense replica_sense 0 xbias.sense 0 1
+
 * set the solver
 * Keep the options on the netlist, because reset drops those set in .control. The operating
 * point fails at one corner or another without both the larger gmin (1e-9 S per junction) and
@@ -57,26 +71,25 @@ rrfout rfout 0 50
 
 * solve the operating point at code 1000
 op
-let iptat_ua = 1e6*@n.xbias.xmp_diode.nsg13_lv_pmos[ids]
-let ibase_ua = 1e6*@n.xbias.xmp_base.nsg13_lv_pmos[ids]
+let core_draw_ua = 1e6*i(vcore)
 let icore_ua = 1e6*(i(vcore) + i(vdac) - i(vcb) - i(vef))
 let iref_cb_ua = 1e6*i(vcb)
 let iref_ef_ua = 1e6*i(vef)
 let ic2_ua = 1e6*l.xle2.l1#branch
-let istart_ua = 1e6*i(vcore) - iptat_ua - ibase_ua
+let istart_ua = 1e6*@n.xreplica_pulldown.nsg13_lv_nmos[ids]
 let vbe_core = v(xbias.base)
 let vds_core = v(vdd) - v(xbias.base)
 let vsg_pbias = v(vdd) - v(pbias)
 let vbc_q2 = v(xbias.base) - v(pbias)
 let vds_cb = v(vdd) - v(iref_cb)
 let vds_ef = v(vdd) - v(iref_ef)
-let vdsat_core = @n.xbias.xmp_base.nsg13_lv_pmos[vdss]
-let vdsat_cb = @n.xdac.xmcb_base.nsg13_lv_pmos[vdss]
-let vdsat_ef = @n.xdac.xmef_base.nsg13_lv_pmos[vdss]
+let vdsat_core = @n.xreplica_core.nsg13_lv_pmos[vdss]
+let vdsat_cb = @n.xreplica_cb.nsg13_lv_pmos[vdss]
+let vdsat_ef = @n.xreplica_ef.nsg13_lv_pmos[vdss]
 let margin_core = vds_core - vdsat_core
 let margin_cb = vds_cb - vdsat_cb
 let margin_ef_mid = vds_ef - vdsat_ef
-print iptat_ua ibase_ua icore_ua iref_cb_ua iref_ef_ua ic2_ua istart_ua
+print core_draw_ua icore_ua iref_cb_ua iref_ef_ua ic2_ua istart_ua
 print vbe_core vds_core vsg_pbias vbc_q2
 print vds_cb vdsat_cb margin_cb vds_ef vdsat_ef margin_ef_mid vdsat_core margin_core
 set iref_cb_op = $&iref_cb_ua
@@ -84,8 +97,8 @@ set icore_op = $&icore_ua
 
 * fail the run on an operating point in the core's zero state
 * A failed operating point falls back to a transient op, which can leave the core off.
-if iptat_ua < 10
-  echo Error: the core carries $&iptat_ua uA at code 1000, its zero state
+if core_draw_ua < 20
+  echo Error: the core draws $&core_draw_ua uA at code 1000, its zero state
 end
 
 * step to code 0000
@@ -108,8 +121,8 @@ let iref_ef_hi_ua = 1e6*i(vef)
 let ic2_hi_ua = 1e6*l.xle2.l1#branch
 let vds_cb_hi = v(vdd) - v(iref_cb)
 let vds_ef_hi = v(vdd) - v(iref_ef)
-let margin_cb_hi = vds_cb_hi - @n.xdac.xmcb_base.nsg13_lv_pmos[vdss]
-let margin_ef_hi = vds_ef_hi - @n.xdac.xmef_base.nsg13_lv_pmos[vdss]
+let margin_cb_hi = vds_cb_hi - @n.xreplica_cb.nsg13_lv_pmos[vdss]
+let margin_ef_hi = vds_ef_hi - @n.xreplica_ef.nsg13_lv_pmos[vdss]
 print iref_cb_hi_ua iref_ef_hi_ua ic2_hi_ua vds_cb_hi margin_cb_hi vds_ef_hi margin_ef_hi
 
 * ramp the supply at code 1000

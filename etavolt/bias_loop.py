@@ -11,13 +11,14 @@ from .cli import (ArgumentParser, MeasurementError, add_run_options, check_run_o
                   run)
 from .table import check_increasing, read_wrdata
 
-# Below this core current the operating point is the zero state.
+# Below this supply current an opened core sits in its zero state.
 STARTED_CURRENT = 10e-6
 
-# Each loop is opened at one gate: (device, node that drives the gate)
+# Each loop is opened at the gates of one group of devices, found by their nets so that the
+# extracted core, whose devices are numbered, opens as the schematic does.
 LOOPS = {
-    "core": ("xmp_base", "pbias"),
-    "startup": ("xmn_kick", "kick"),
+    "core": {"model": "sg13_lv_pmos", "drain": "base", "gate": "pbias", "source": "vdd"},
+    "startup": {"model": "sg13_lv_nmos", "drain": "pbias", "gate": "kick", "source": "vss"},
 }
 
 CODES = {"0000": (0, 0, 0, 0), "1111": (1, 1, 1, 1)}
@@ -36,46 +37,53 @@ def core_subcircuit(netlist, name="bias_ptat"):
     raise MeasurementError(f"no subcircuit {name} in the netlist")
 
 
+def describe(loop):
+    group = LOOPS[loop]
+    return f"{group['model']} from {group['drain']} to {group['source']}"
+
+
 def open_core(netlist, loop="core"):
-    """Copy of bias_ptat with one gate opened to a port, and a replica of that device on its old node."""
-    device, driven = LOOPS[loop]
+    """Copy of bias_ptat with one device group's gates opened to a port, and replicas on their old node."""
+    group = LOOPS[loop]
+    driven, drain_net, source_net = group["gate"], group["drain"], group["source"]
     lines = core_subcircuit(netlist)
     header = lines[0].split()
     if [port.lower() for port in header[2:]] != ["pbias", "vdd", "vss"]:
         raise MeasurementError(f"bias_ptat has ports {' '.join(header[2:])}, expected pbias vdd vss")
 
-    # open the gate and keep its load on the driving node
+    # open the gates and keep their load on the driving node
     name = f"bias_ptat_{loop}_open"
     opened = [f".subckt {name} pbias vdd vss gate"]
-    found = 0
+    replicas = []
     for line in lines[1:]:
         tokens = line.split()
-        if tokens and tokens[0].lower() == device:
-            if len(tokens) < 6 or tokens[2].lower() != driven:
-                raise MeasurementError(f"{device} is not driven from {driven}: {line.strip()}")
-            drain, source, bulk, rest = tokens[1], tokens[3], tokens[4], " ".join(tokens[5:])
-            opened.append(f"{tokens[0]} {drain} gate {source} {bulk} {rest}")
-            opened.append(f"{tokens[0]}_replica replica_drain {driven} {source} {bulk} {rest}")
-            opened.append(f"ereplica replica_drain vss {drain} vss 1")
-            found += 1
-        else:
+        words = [token.lower() for token in tokens if "=" not in token]
+        if len(words) < 6 or words[5] != group["model"] or sorted(words[1:4:2]) != sorted((drain_net, source_net)):
             opened.append(line)
-    if found != 1:
-        raise MeasurementError(f"found {found} devices named {device} in bias_ptat, expected 1")
+            continue
+        if words[2] != driven:
+            raise MeasurementError(f"a {describe(loop)} is not driven from {driven}: {line.strip()}")
+        bulk, rest = tokens[4], " ".join(tokens[5:])
+        opened.append(f"{tokens[0]} {drain_net} gate {source_net} {bulk} {rest}")
+        replicas.append(f"{tokens[0]}_replica replica_drain {driven} {source_net} {bulk} {rest}")
+    if not replicas:
+        raise MeasurementError(f"found no {describe(loop)} in bias_ptat")
 
     # The inductor closes the loop at DC only, so the gate follows its driver at the operating point.
-    # The replica's drain follows the opened device's drain, so its gate load on the driver is the real one.
-    opened[-1] = f"lbreak {driven} gate 1e6"
+    # The replicas' drain follows the opened devices' drain, so their gate load on the driver is the real one.
+    opened[-1:] = replicas
+    opened.append(f"ereplica replica_drain vss {drain_net} vss 1")
+    opened.append(f"lbreak {driven} gate 1e6")
     opened.append(f".ends {name}")
     return "\n".join(opened) + "\n"
 
 
 def circuit(loop):
     """One opened core with its DAC and the RF stages that the DAC feeds."""
-    device = LOOPS[loop][0]
-    return f"""* {loop} loop, opened at the gate of {device}
-* The capacitor drives the gate above 1 mHz.
-x{loop} {loop}_pbias vdd 0 {loop}_gate bias_ptat_{loop}_open
+    return f"""* {loop} loop, opened at the gates of every {describe(loop)}
+* The capacitor drives the gate above 1 mHz. The core's own supply source reads its draw.
+x{loop} {loop}_pbias {loop}_supply 0 {loop}_gate bias_ptat_{loop}_open
+v{loop}_supply vdd {loop}_supply 0
 c{loop} {loop}_inject {loop}_gate 1
 v{loop}_inject {loop}_inject 0 dc 0 ac 1
 x{loop}_dac {loop}_pbias trim3 trim2 trim1 trim0 {loop}_iref_cb {loop}_iref_ef vdd 0 trim_dac
@@ -96,9 +104,9 @@ def deck(header, netlist, opened):
 reset
 {levels}
 op
-let const.core = @n.xcore.xmp_diode.nsg13_lv_pmos[ids]
+let const.core = i(vcore_supply)
 echo "core_{name} = $&const.core"
-let const.startup = @n.xstartup.xmp_diode.nsg13_lv_pmos[ids]
+let const.startup = i(vstartup_supply)
 echo "startup_core_{name} = $&const.startup"
 let const.core = v(core_gate) - v(core_pbias)
 echo "core_gap_{name} = $&const.core"

@@ -120,7 +120,7 @@ def test_open_start_up_breaks_the_kick_gate():
 
 
 @pytest.mark.parametrize("netlist, message", [
-    (CORE.replace("xmp_base base pbias", "xmp_other base pbias"), "found 0 devices"),
+    (CORE.replace("xmp_base base pbias", "xmp_base other pbias"), "found no sg13_lv_pmos from base to vdd"),
     (CORE.replace("xmp_base base pbias", "xmp_base base vss"), "not driven from pbias"),
     (CORE.replace("bias_ptat", "other_core"), "no subcircuit bias_ptat"),
     (CORE.replace("pbias vdd vss\n", "pbias vss vdd\n", 1), "expected pbias vdd vss"),
@@ -131,12 +131,40 @@ def test_open_core_refuses_a_changed_core(netlist, message):
 
 
 @pytest.mark.parametrize("netlist, message", [
-    (CORE.replace("xmn_kick", "xmn_push"), "found 0 devices named xmn_kick"),
+    (CORE.replace("xmn_kick pbias", "xmn_kick sense"), "found no sg13_lv_nmos from pbias to vss"),
     (CORE.replace("xmn_kick pbias kick", "xmn_kick pbias sense"), "not driven from kick"),
 ], ids=["no kick", "other gate"])
 def test_open_start_up_refuses_a_changed_core(netlist, message):
     with pytest.raises(MeasurementError, match=message):
         bias_loop.open_core(netlist, "startup")
+
+
+# Extracted cores number their devices and may list a channel's terminals either way round.
+EXTRACTED = """* bias_ptat, extracted
+.subckt bias_ptat pbias vdd vss
+X0 base pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+X1 vdd pbias base vdd sg13_lv_pmos w=4u l=1u ng=1
+X2 pbias pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+X3 vss kick pbias vss sg13_lv_nmos w=1u l=0.5u ng=1
+.ends bias_ptat
+"""
+
+
+def test_open_core_opens_every_unit_of_an_extracted_mirror():
+    opened = bias_loop.open_core(EXTRACTED).splitlines()
+    assert "X0 base gate vdd vdd sg13_lv_pmos w=4u l=1u ng=1" in opened
+    assert "X1 base gate vdd vdd sg13_lv_pmos w=4u l=1u ng=1" in opened
+    assert "X0_replica replica_drain pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1" in opened
+    assert "X1_replica replica_drain pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1" in opened
+    assert "X2 pbias pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1" in opened
+    assert opened.count("ereplica replica_drain vss base vss 1") == 1
+
+
+def test_open_start_up_of_an_extracted_core():
+    opened = bias_loop.open_core(EXTRACTED, "startup").splitlines()
+    assert "X3 pbias gate vss vss sg13_lv_nmos w=1u l=0.5u ng=1" in opened
+    assert "X0 base pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1" in opened
+    assert opened[-2:] == ["lbreak kick gate 1e6", ".ends bias_ptat_startup_open"]
 
 
 GAPS = "core_gap_0000 = 1e-9\ncore_gap_1111 = -2e-9\nstartup_gap_0000 = 3e-9\nstartup_gap_1111 = 1e-9\n"
