@@ -48,7 +48,12 @@ xq2_16 pbias base emitter vss npn13G2 Nx=8
 
 * convert delta-VBE to current
 * The area is large only for matching, since the resistor alone sets the core current.
-xr_ptat emitter vss vss rppd w=4u l=11.32u b=0
+* Four equal segments in series are drawn side by side. Each is 2.63u long, so that with its
+* two contact heads the chain keeps the single 11.32u resistor's value.
+xr_ptat_1 emitter ptat1 vss rppd w=4u l=2.63u b=0
+xr_ptat_2 ptat1 ptat2 vss rppd w=4u l=2.63u b=0
+xr_ptat_3 ptat2 ptat3 vss rppd w=4u l=2.63u b=0
+xr_ptat_4 ptat3 vss vss rppd w=4u l=2.63u b=0
 
 * sense the core current against a weak pull-down
 * Keep the pull-down long, because its saturation current is the start-up draw after start.
@@ -59,12 +64,5 @@ xmn_pulldown sense vdd vss vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.05p ad=0.05p
 xmp_invert kick sense vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xmn_invert kick sense vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xmn_kick pbias kick vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* estimated wire load
-cw_pbias pbias vss 20f
-cw_base base vss 10f
-cw_emitter emitter vss 5f
-cw_sense sense vss 2f
-cw_kick kick vss 2f
 
 .ends bias_ptat

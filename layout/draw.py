@@ -276,3 +276,54 @@ def resistor_cell_height(cell):
 
 def npn_unit(x, y, rotation=0):
     top.insert(pya.DCellInstArray(npn.cell_index(), pya.DCplxTrans(1.0, rotation, False, snap(x), snap(y))))
+
+
+def mos(kind, w, l, ng, x, y):
+    """Place an sg13_lv MOS PCell with its active's lower left corner at x, y.
+
+    Return (active, strips, gates) in um: the active box, the source and drain Metal1 strips and the gate
+    poly boxes, each sorted left to right. The PCell draws no gate contact.
+    """
+    cell = pcell(kind, w=w, l=l, ng=ng)
+    active = cell.dbbox_per_layer(layout.layer(*LAYERS["Activ"]))
+    x, y = snap(x - active.left), snap(y - active.bottom)
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+
+    def boxes(pair):
+        region = pya.Region(cell.begin_shapes_rec(layout.layer(*pair)))
+        found = [polygon.bbox().to_dtype(layout.dbu) for polygon in region.merged().each()]
+        return sorted((b.left + x, b.bottom + y, b.right + x, b.top + y) for b in found)
+
+    return ((active.left + x, active.bottom + y, active.right + x, active.top + y),
+            boxes(LAYERS["Metal1"]), boxes((5, 0)))
+
+
+def gate_bar(gates, height=0.48):
+    """Poly bar joining the tops of gates, contacted under a Metal1 bar; return the Metal1 bar."""
+    x1, x2 = gates[0][0], gates[-1][2]
+    y = max(gate[3] for gate in gates)
+    top.shapes(layout.layer(5, 0)).insert(pya.DBox(snap(x1), snap(y), snap(x2), snap(y + height)))
+    cuts("Cont", 0.16, 0.2, 0.08, x1, y + 0.08, x2, y + height - 0.08)
+    bar = (x1, y + 0.11, x2, y + height - 0.11)
+    box("Metal1", *bar)
+    return bar
+
+
+def well_tie(x1, y1, x2, y2):
+    """N-well tie strip, 0.78 um of n+ active in its own n-well under a Metal1 rail."""
+    if x2 - x1 > y2 - y1:
+        middle = (y1 + y2) / 2
+        active = (x1 + 0.3, middle - 0.39, x2 - 0.3, middle + 0.39)
+    else:
+        middle = (x1 + x2) / 2
+        active = (middle - 0.39, y1 + 0.3, middle + 0.39, y2 - 0.3)
+    box("Activ", *active)
+    well(active[0] - 0.3, active[1] - 0.3, active[2] + 0.3, active[3] + 0.3)
+    cuts("Cont", 0.16, 0.2, 0.14, *active)
+    box("Metal1", x1, y1, x2, y2)
+
+
+def well(x1, y1, x2, y2):
+    x1, x2 = sorted((x1, x2))
+    y1, y2 = sorted((y1, y2))
+    top.shapes(layout.layer(31, 0)).insert(pya.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))

@@ -34,7 +34,7 @@ def progress(text):
     print(text, file=sys.stderr)
 
 
-def read(path, name):
+def read(path, name, optional=OPTIONAL):
     layout = db.Layout()
     try:
         layout.read(path)
@@ -57,7 +57,7 @@ def read(path, name):
         if where is not None:
             found = db.Region(cell.begin_shapes_rec(where))
             found.merge()
-        if found.is_empty() and key not in OPTIONAL:
+        if found.is_empty() and key not in optional:
             raise Failure(f"{path} has no {key} ({number}/{datatype}) in {cell.name}")
         regions[key] = found
     return regions, layout, cell
@@ -135,16 +135,26 @@ def wide_spacing(regions, dbu, layers, rules):
 
 
 def same_drawing(layout, cell, netlist):
-    """Fail unless the extracted netlist holds as many npn13G2 as the drawing places."""
+    """Fail unless the extracted netlist holds as many npn13G2 emitters as the drawing places.
+
+    The drawing's npn13G2 cells are the kit's unit and static copies named npn13G2_nxN of the PCell at Nx = N.
+    Emitters are counted rather than devices, because the extraction may join parallel units into one.
+    """
     try:
         text = Path(netlist).read_text()
     except OSError as error:
         raise Failure(f"cannot read {netlist}: {error.strerror}") from None
-    extracted = len(re.findall(r"^x\S*\s.*\bnpn13g2\b", text, re.IGNORECASE | re.MULTILINE))
+    extracted = 0
+    for line in re.findall(r"^x\S*\s.*\bnpn13g2\b.*$", text, re.IGNORECASE | re.MULTILINE):
+        multiplier = re.search(r"\bnx=(\d+)", line, re.IGNORECASE)
+        extracted += int(multiplier.group(1)) if multiplier else 1
     drawn = 0
-    if layout.has_cell("npn13G2"):
-        unit = layout.cell_by_name("npn13G2")
-        drawn = sum(1 for found in cell.begin_instances_rec() if found.inst_cell().cell_index() == unit)
+    for found in cell.begin_instances_rec():
+        name = found.inst_cell().name
+        if name == "npn13G2":
+            drawn += 1
+        elif multiplier := re.fullmatch(r"npn13G2_nx(\d+)", name):
+            drawn += int(multiplier.group(1))
     progress(f"npn13G2: {drawn} drawn, {extracted} in {netlist}")
     if drawn == 0 or drawn != extracted:
         raise Failure(f"the drawing places {drawn} npn13G2 and {netlist} holds {extracted}")
@@ -155,14 +165,22 @@ def main(argv=None):
     parser.add_argument("gds")
     parser.add_argument("--cell", help="cell to measure (default: the only top cell)")
     parser.add_argument("--netlist", help="extracted netlist whose npn13G2 count the drawing must equal")
+    parser.add_argument("--groups", nargs="+", choices=[group for group, *_ in SPACING],
+                        default=[group for group, *_ in SPACING], help="spacing rules to measure (default: all)")
     args = parser.parse_args(argv)
     try:
-        regions, layout, cell = read(args.gds, args.cell)
+        # A layer is needed only where a group that is measured uses it.
+        needed = {layer for group, layers, _ in SPACING if group in args.groups for layer in layers}
+        spacing_layers = {layer for _, layers, _ in SPACING for layer in layers}
+        regions, layout, cell = read(args.gds, args.cell, OPTIONAL | (spacing_layers - needed))
         dbu = layout.dbu
         if args.netlist:
             same_drawing(layout, cell, args.netlist)
         results = [("lub_max_um", round(latch_up(regions, dbu), 3))]
         for group, layers, rules in SPACING:
+            if group not in args.groups:
+                progress(f"{group}: not measured")
+                continue
             faults, least = wide_spacing(regions, dbu, layers, rules)
             results.append((f"{group}_faults", faults))
             if least is None:

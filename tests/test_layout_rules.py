@@ -78,6 +78,26 @@ def test_drawn_units_must_match_the_extracted_netlist(layouts, tmp_path):
     assert result.returncode == 1 and "cannot read" in result.stderr
 
 
+def test_wide_units_count_their_emitters(layouts, tmp_path):
+    netlist = tmp_path / "bias_ptat.spice"
+    netlist.write_text(".subckt bias_ptat a b c\nX1 a a c vss npn13g2 nx=1\nX2 b a c vss npn13g2 nx=8\n"
+                       "X3 b a c vss npn13g2 nx=8\n.ends\n")
+    assert measure(layouts / "clean_wide.gds", "--netlist", netlist)["lub_max_um"] == pytest.approx(15.0, abs=0.03)
+    netlist.write_text(".subckt bias_ptat a b c\nX1 a a c vss npn13g2 nx=1\nX2 b a c vss npn13g2 nx=1\n"
+                       "X3 b a c vss npn13g2 nx=1\n.ends\n")
+    result = rules(layouts / "clean_wide.gds", "--netlist", netlist)
+    assert result.returncode == 1 and "places 17 npn13G2" in result.stderr
+
+
+def test_groups_left_out_need_no_layer_and_print_nothing(layouts):
+    found = measure(layouts / "no_top_metal2.gds", "--groups", "m1", "mn")
+    assert found["lub_max_um"] == pytest.approx(15.0, abs=0.03)
+    assert found["m1_faults"] == found["mn_faults"] == 0
+    assert not any(name.startswith("tm2") for name in found)
+    result = rules(layouts / "clean.gds", "--groups", "m1", "top")
+    assert result.returncode != 0 and " = " not in result.stdout
+
+
 @pytest.mark.parametrize("case, message", [
     ("no_top_metal2.gds", "has no TopMetal2"),
     ("narrow_top_metal2.gds", "no line on TopMetal2 is wider than 5 um"),

@@ -9,8 +9,8 @@ import pytest
 from conftest import ROOT
 
 
-def draw(tmp_path, edits=()):
-    """Run the layout script in a copy of layout/ and design/ with the schematic lines edited."""
+def draw(tmp_path, edits=(), block="lna_core"):
+    """Run a layout script in a copy of layout/ and design/ with the schematic lines edited."""
     python = os.environ.get("PYTHON_EXE")
     assert python, "PYTHON_EXE must name a Python with the klayout module"
     for folder in ("layout", "design"):
@@ -21,9 +21,9 @@ def draw(tmp_path, edits=()):
         assert old in text
         path.write_text(text.replace(old, new))
     environment = dict(os.environ, KLAYOUT_PATH=os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.tech/klayout"))
-    result = subprocess.run([python, "layout/lna_core.py"], cwd=tmp_path, capture_output=True, text=True,
+    result = subprocess.run([python, f"layout/{block}.py"], cwd=tmp_path, capture_output=True, text=True,
                             timeout=300, env=environment)
-    print(f"lna_core.py exit {result.returncode}: {(result.stdout + result.stderr).strip().splitlines()[-1:]}")
+    print(f"{block}.py exit {result.returncode}: {(result.stdout + result.stderr).strip().splitlines()[-1:]}")
     return result
 
 
@@ -55,3 +55,25 @@ def test_unreadable_or_missing_device_stops_the_drawing(tmp_path, name, old, new
     assert result.returncode != 0
     assert message in result.stderr
     assert not (tmp_path / "build/layout/lna_core.gds").exists()
+
+
+def test_committed_bias_core_draws(tmp_path):
+    result = draw(tmp_path, block="bias_ptat")
+    assert result.returncode == 0, result.stderr
+    assert "16 + 16 npn13G2 units, 24 mirror units" in result.stdout
+    assert (tmp_path / "build/layout/bias_ptat.gds").stat().st_size > 0
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("xq1_3 base base vss vss npn13G2 Nx=1", "xq1_3 base base vss vss npn13G2 Nx=2", "xq1_3 differs from the other xq1 units"),
+    ("xq2_16 pbias base emitter vss npn13G2 Nx=8\n", "", "the common centroid needs equal counts"),
+    ("xmp_diode pbias pbias vdd vdd sg13_lv_pmos w=384u l=1u ng=96", "xmp_diode pbias pbias vdd vdd sg13_lv_pmos w=384u l=1u ng=90",
+     "xmp_base and xmp_diode differ in size"),
+    ("xr_ptat_4 ptat3 vss vss rppd w=4u l=2.63u b=0", "xr_ptat_4 ptat3 vss vss rppd w=4u l=2.63u b=2", "xr_ptat_4 differs"),
+    ("xmn_kick pbias kick vss vss", "* xmn_kick pbias kick vss vss", "no xmn_kick (sg13_lv_nmos) in bias_ptat"),
+])
+def test_bias_core_stops_on_sizes_that_do_not_fit(tmp_path, old, new, message):
+    result = draw(tmp_path, [("bias_ptat.sp", old, new)], block="bias_ptat")
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not (tmp_path / "build/layout/bias_ptat.gds").exists()

@@ -9,18 +9,20 @@ LAYERS = {"Activ": (1, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0), "Me
           "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal2": (134, 0)}
 
 
-def draw(boxes, units=0):
-    """Layout of one top cell from (layer, x1, y1, x2, y2) boxes in um, with units empty npn13G2 cells."""
+def draw(boxes, units=0, wide_units=0):
+    """Layout of one top cell from (layer, x1, y1, x2, y2) boxes in um, with units empty npn13G2 cells
+    and wide_units empty npn13G2_nx8 cells."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("lna_core")
     for name, *corners in boxes:
         top.shapes(layout.layer(*LAYERS[name])).insert(db.DBox(*corners))
-    if units:
-        unit = layout.create_cell("npn13G2")
-        unit.shapes(layout.layer(*LAYERS["Metal1"])).insert(db.DBox(0, 0, 1, 1))
-        for k in range(units):
-            top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(200 + 5 * k, 0)))
+    for cell_name, count, y in (("npn13G2", units, 0), ("npn13G2_nx8", wide_units, 10)):
+        if count:
+            unit = layout.create_cell(cell_name)
+            unit.shapes(layout.layer(*LAYERS["Metal1"])).insert(db.DBox(0, 0, 1, 1))
+            for k in range(count):
+                top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(200 + 5 * k, y)))
     return layout
 
 
@@ -65,6 +67,7 @@ CASES = {
     "metal1_wide_close": tie_and_wells() + metal1(wide_space=0.5) + metals2_5() + top_metal2(),
     "metal3_close": tie_and_wells() + metal1() + metals2_5(metal3_space=0.22) + top_metal2(),
     "top_metal2_close": tie_and_wells() + metal1() + metals2_5() + top_metal2(space=4.5),
+    "clean_wide": tie_and_wells() + metal1() + metals2_5() + top_metal2(),
     "no_top_metal2": tie_and_wells() + metal1() + metals2_5(),
     "narrow_top_metal2": tie_and_wells() + metal1() + metals2_5() + [("TopMetal2", 0, 100, 60, 104)],
     "no_n_plus": [box for box in tie_and_wells() if box[0] != "Activ" or box[1] in (0, 17, 41)]
@@ -76,6 +79,7 @@ CASES = {
 folder = Path(sys.argv[1])
 folder.mkdir(parents=True, exist_ok=True)
 for name, boxes in CASES.items():
-    draw(boxes, units=2 if name == "clean" else 0).write(str(folder / f"{name}.gds"))
+    draw(boxes, units={"clean": 2, "clean_wide": 1}.get(name, 0), wide_units=2 if name == "clean_wide" else 0).write(
+        str(folder / f"{name}.gds"))
 (folder / "unreadable.gds").write_text("this is not a GDS stream\n")
 print(f"wrote {len(CASES) + 1} layouts to {folder}")
