@@ -78,11 +78,10 @@ PULLDOWN = single("xmn_pulldown")
 INVERT_P = single("xmp_invert")
 INVERT_N = single("xmn_invert")
 KICK = single("xmn_kick")
-for name, size in (("xmp_sense", SENSE), ("xmn_pulldown", PULLDOWN), ("xmp_invert", INVERT_P),
-                   ("xmn_invert", INVERT_N), ("xmn_kick", KICK)):
-    if name != "xmp_sense" and size[2] != 1:
-        fail(f"{name} has ng={size[2]:g}; the floorplan draws one finger")
-require(SENSE[0] / SENSE[2] <= 4.0 and PULLDOWN[1] <= 60.0, "the start-up devices outgrow their places")
+for name in ("xmn_pulldown", "xmp_invert", "xmn_invert", "xmn_kick"):
+    if single(name)[2] != 1:
+        fail(f"{name} has ng={single(name)[2]:g}; the floorplan draws one finger")
+require(SENSE[0] / SENSE[2] <= MIRROR_WIDTH / MIRROR_FINGERS, "the sense PMOS's fingers outgrow the mirror's rows")
 
 layout, top = draw.start("bias_ptat")
 
@@ -132,17 +131,23 @@ for kinds, y in zip(rows, row_ys):
     placed.append(units)
 npn_right = max(units[-1][1] + 3.35 for units in placed)
 
+
+
+def active_width(kind, size):
+    width, length, fingers = size
+    return draw.pcell(kind, w=width, l=length, ng=int(fingers)).dbbox_per_layer(layout.layer(1, 0)).width()
+
+
 # Size the PMOS array and the start-up devices to find the right-hand columns
 mos_x0 = EMITTER_X + 0.5 + 2.4
-probe = draw.pcell("pmos", w=UNIT_WIDTH, l=MIRROR_LENGTH, ng=UNIT_FINGERS)
-unit_active = probe.dbbox_per_layer(layout.layer(1, 0)).width()
+unit_active = active_width("pmos", (UNIT_WIDTH, MIRROR_LENGTH, UNIT_FINGERS))
 unit_pitch = snap(unit_active + UNIT_GAP)
 sense_x = mos_x0 + (MOS_COLUMNS + 2) * unit_pitch
-sense_active = draw.pcell("pmos", w=SENSE[0], l=SENSE[1], ng=int(SENSE[2])).dbbox_per_layer(layout.layer(1, 0)).width()
-invert_x = snap(sense_x + sense_active + 1.0)
-kick_lane = snap(invert_x + 1.18 + 0.4)
+invert_x = snap(sense_x + active_width("pmos", SENSE) + 1.0)
+kick_lane = snap(invert_x + active_width("pmos", INVERT_P) + 0.4)
+invert_n_x = snap(kick_lane - active_width("nmos", INVERT_N) - 0.45)
 kick_x = snap(kick_lane + 0.8)
-mos_right = kick_x + 1.18
+mos_right = kick_x + active_width("nmos", KICK)
 PBIAS_X = snap(max(npn_right, mos_right + 2.1) + 0.9)
 RING_RIGHT = (PBIAS_X + 1.0, PBIAS_X + 2.2)
 
@@ -212,13 +217,13 @@ box("Metal4", EMITTER_X - 0.5, emitter_drop[3] - 0.6, emitter_drop[2], emitter_d
 box("Metal4", EMITTER_X - 0.5, row_ys[0] + EMITTER_BUS[0], EMITTER_X + 0.5, emitter_drop[3])
 label("Metal4", "emitter", EMITTER_X, row_ys[0])
 for k in range(1, SEGMENTS):
-    label("Metal1", f"ptat{k}", *(lambda b: ((b[0] + b[2]) / 2, (b[1] + b[3]) / 2))(ends[k][0 if k % 2 else 1]))
+    joint = ends[k][0 if k % 2 else 1]
+    label("Metal1", f"ptat{k}", (joint[0] + joint[2]) / 2, (joint[1] + joint[3]) / 2)
 require(emitter_drop[3] < channel + 6.3, "the resistor segments run into the PMOS array")
 
 # PMOS array: rows of units between dummy columns, diode and base units in a checkerboard
 mos_y0 = channel + 8.0
 mos_ys = [mos_y0 + k * MOS_ROW_PITCH for k in range(MOS_ROWS)]
-sense_right = sense_x + sense_active
 for row, y in enumerate(mos_ys):
     flip = row in (1, MOS_ROWS - 2)
     bars = []
@@ -295,7 +300,8 @@ label("Metal2", "sense", (sense_plate[0] + sense_plate[2]) / 2, (sense_plate[1] 
 # Draw the start-up NMOS under them: the long pull-down, the inverter and the kick device
 nmos_y = channel + 2.0
 pad = (channel + 1.25, channel + 1.9)
-pulldown_x = sense_x - 1.0 - PULLDOWN[1] - 0.74
+pulldown_x = sense_x - 1.0 - active_width("nmos", PULLDOWN)
+require(pulldown_x > resistor_x0 + (SEGMENTS + 2) * RESISTOR_PITCH, "the pull-down runs into the PTAT segments")
 active, strips, gates = mos("nmos", PULLDOWN[0], PULLDOWN[1], 1, pulldown_x, nmos_y)
 pulldown_bar = gate_bar(gates)
 box("Metal1", strips[0][0], channel_tie[1] - 0.2, strips[0][2], strips[0][3])
@@ -312,7 +318,6 @@ box("Metal2", gate_x - 0.19, pulldown_bar[1], gate_x + 0.19, mos_y0 + MOS_RAIL[1
 cuts(*CUTS["Metal1"], gate_x - 0.3, mos_y0 + MOS_RAIL[0], gate_x + 0.3, mos_y0 + MOS_RAIL[1])
 box("Metal2", gate_x - 0.3, mos_y0 + MOS_RAIL[0], gate_x + 0.3, mos_y0 + MOS_RAIL[1])
 
-invert_n_x = snap(kick_lane - 1.11 - 0.6)
 active, strips, gates = mos("nmos", INVERT_N[0], INVERT_N[1], 1, invert_n_x, nmos_y)
 bar = gate_bar(gates)
 box("Metal1", strips[0][0], channel_tie[1] - 0.2, strips[0][2], strips[0][3])
@@ -336,7 +341,6 @@ kick_gate = ((bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2)
 via_column("Metal1", "Metal3", *kick_gate)
 box("Metal3", kick_lane - 0.19, kick_gate[1] - 0.19, kick_gate[0], kick_gate[1] + 0.19)
 label("Metal3", "kick", kick_lane, mos_y0 - 1.0)
-require(kick_x - 0.3 > invert_n_x + 1.18 + 0.3, "the kick NMOS runs into the inverter")
 
 # Join the ring ties and the n-well ties on each side
 top_row = mos_ys[-1]
