@@ -8,7 +8,7 @@
 * its reference running at 2.5 times lower density with more degeneration. In IC1 the
 * span is then about -23% to +27%, centred on the slow and fast corners' needs.
 xmcb_base iref_cb pbias vdd vdd sg13_lv_pmos w=444.60u l=1u ng=120 as=76.84p ad=75.58p ps=48.89u pd=40.80u
-xmef_base iref_ef pbias vdd vdd sg13_lv_pmos w=1294.56u l=1u ng=360 as=221.30p ad=220.08p ps=130.27u pd=122.40u
+xmef_base iref_ef pbias vdd vdd sg13_lv_pmos w=1294.20u l=1u ng=360 as=221.24p ad=220.01p ps=130.27u pd=122.40u
 
 * buffer the trim pins
 xmp_in3 trim3_n trim3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -52,19 +52,11 @@ xmcb_bit1 iref_cb gate1 vdd vdd sg13_lv_pmos w=29.64u l=1u ng=8 as=6.30p ad=5.04
 xmcb_bit0 iref_cb gate0 vdd vdd sg13_lv_pmos w=14.82u l=1u ng=4 as=3.78p ad=2.52p ps=9.45u pd=1.36u
 
 * add the binary cells for iref_ef
-* The iref_ef unit is 43.15u, 1% above 300/104 of the iref_cb unit, to make up for its lower drain voltage.
-xmef_bit3 iref_ef gate3 vdd vdd sg13_lv_pmos w=345.22u l=1u ng=96 as=59.91p ad=58.69p ps=40.51u pd=32.64u
-xmef_bit2 iref_ef gate2 vdd vdd sg13_lv_pmos w=172.61u l=1u ng=48 as=30.57p ad=29.34p ps=24.19u pd=16.32u
-xmef_bit1 iref_ef gate1 vdd vdd sg13_lv_pmos w=86.30u l=1u ng=24 as=15.89p ad=14.67p ps=16.03u pd=8.16u
-xmef_bit0 iref_ef gate0 vdd vdd sg13_lv_pmos w=43.15u l=1u ng=12 as=8.56p ad=7.34p ps=11.95u pd=4.08u
-
-* estimated wire load
-cw_pbias pbias vss 20f
-cw_iref_cb iref_cb vss 10f
-cw_iref_ef iref_ef vss 10f
-cw_gate3 gate3 vss 5f
-cw_gate2 gate2 vss 5f
-cw_gate1 gate1 vss 5f
-cw_gate0 gate0 vss 5f
+* The iref_ef unit is 43.14u, 1% above 300/104 of the iref_cb unit, to make up for its lower drain voltage.
+* Its 12 fingers are 3.595u each, the nearest width on the 5 nm grid.
+xmef_bit3 iref_ef gate3 vdd vdd sg13_lv_pmos w=345.12u l=1u ng=96 as=59.89p ad=58.67p ps=40.51u pd=32.64u
+xmef_bit2 iref_ef gate2 vdd vdd sg13_lv_pmos w=172.56u l=1u ng=48 as=30.56p ad=29.34p ps=24.19u pd=16.32u
+xmef_bit1 iref_ef gate1 vdd vdd sg13_lv_pmos w=86.28u l=1u ng=24 as=15.89p ad=14.67p ps=16.03u pd=8.16u
+xmef_bit0 iref_ef gate0 vdd vdd sg13_lv_pmos w=43.14u l=1u ng=12 as=8.56p ad=7.33p ps=11.95u pd=4.08u
 
 .ends trim_dac

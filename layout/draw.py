@@ -17,7 +17,7 @@ SIZES = {"npn13G2": ["nx"], "rppd": ["w", "l", "b"], "cap_cmim": ["w", "l"],
          "sg13_lv_pmos": ["w", "l", "ng"], "sg13_lv_nmos": ["w", "l", "ng"]}
 UNITS = {"u": 1.0, "n": 1e-3, "m": 1e3, "p": 1e-6, "": 1.0}
 
-LAYERS = {"Activ": (1, 0), "pSD": (14, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "pSD": (14, 0), "NWell": (31, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
           "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
           "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0)}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
@@ -210,6 +210,26 @@ def tie(x1, y1, x2, y2):
     box("Metal1", x1, y1, x2, y2)
 
 
+def ntap(x1, y1, x2, y2):
+    """N-well tie strip, 0.78 um of n+ active under a Metal1 rail, in n-well 0.31 um beyond the active."""
+    if x2 - x1 > y2 - y1:
+        middle = (y1 + y2) / 2
+        active = (x1 + 0.3, middle - 0.39, x2 - 0.3, middle + 0.39)
+    else:
+        middle = (x1 + x2) / 2
+        active = (middle - 0.39, y1 + 0.3, middle + 0.39, y2 - 0.3)
+    box("Activ", *active)
+    box("NWell", active[0] - 0.31, active[1] - 0.31, active[2] + 0.31, active[3] + 0.31)
+    cuts("Cont", 0.16, 0.2, 0.14, *active)
+    box("Metal1", x1, y1, x2, y2)
+
+
+def via(layer, x, y):
+    """One cut of a via layer centred on x, y."""
+    size = next(entry[1] for entry in CUTS.values() if entry[0] == layer)
+    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
 def label(layer, text, x, y):
     layer_number, _ = LAYERS[layer]
     top.shapes(layout.layer(layer_number, 25)).insert(pya.DText(text, snap(x), snap(y)))
@@ -221,6 +241,23 @@ def pcell(name, **parameters):
     if cell is None:
         fail(f"the kit's PCell {name} did not load")
     return cell
+
+
+def mos(model, width, length, fingers):
+    """The kit's PCell of an sg13_lv MOS, from the schematic's total width, length and finger count."""
+    names = {"sg13_lv_pmos": "pmos", "sg13_lv_nmos": "nmos"}
+    if model not in names:
+        fail(f"no MOS PCell for {model}")
+    return pcell(names[model], w=width, l=length, ng=round(fingers))
+
+
+def mos_parts(cell):
+    """A MOS PCell's active box and its source or drain strips and gate fingers as x ranges, left to right."""
+    def spans(layer):
+        return sorted({(round(shape.dbox.left, 3), round(shape.dbox.right, 3))
+                       for shape in cell.shapes(layout.layer(*LAYERS[layer])).each() if shape.is_box()})
+    active = cell.dbbox_per_layer(layout.layer(*LAYERS["Activ"]))
+    return (active.left, active.bottom, active.right, active.top), spans("Metal1"), spans("GatPoly")
 
 
 def place(cell, x, y, rotation=0):
