@@ -10,9 +10,9 @@ from pathlib import Path
 import klayout.db as db
 import numpy as np
 
-LAYERS = {"Activ": (1, 0), "Cont": (6, 0), "nSD block": (7, 21), "pSD": (14, 0), "NWell": (31, 0), "PWell block": (46, 21),
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD block": (7, 21), "pSD": (14, 0), "NWell": (31, 0), "PWell block": (46, 21),
           "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal2": (134, 0)}
-OPTIONAL = {"nSD block", "NWell", "PWell block"}
+OPTIONAL = {"GatPoly", "nSD block", "NWell", "PWell block"}
 TIE_DISTANCE_UM = 20.0
 
 # wide-metal rules: group, layers, (wider than, run above, least space) in um
@@ -34,7 +34,7 @@ def progress(text):
     print(text, file=sys.stderr)
 
 
-def read(path, name):
+def read(path, name, without=()):
     layout = db.Layout()
     try:
         layout.read(path)
@@ -57,7 +57,10 @@ def read(path, name):
         if where is not None:
             found = db.Region(cell.begin_shapes_rec(where))
             found.merge()
-        if found.is_empty() and key not in OPTIONAL:
+        if key in without:
+            if not found.is_empty():
+                raise Failure(f"{path} draws {key} ({number}/{datatype}) in {cell.name}, which --without says it does not")
+        elif found.is_empty() and key not in OPTIONAL:
             raise Failure(f"{path} has no {key} ({number}/{datatype}) in {cell.name}")
         regions[key] = found
     return regions, layout, cell
@@ -134,8 +137,8 @@ def wide_spacing(regions, dbu, layers, rules):
     return faults, least
 
 
-def same_drawing(layout, cell, netlist):
-    """Fail unless the extracted netlist holds as many npn13G2 as the drawing places."""
+def same_drawing(layout, cell, regions, netlist):
+    """Fail unless the extracted netlist holds as many npn13G2 and MOS fingers as the drawing places."""
     try:
         text = Path(netlist).read_text()
     except OSError as error:
@@ -146,24 +149,41 @@ def same_drawing(layout, cell, netlist):
         unit = layout.cell_by_name("npn13G2")
         drawn = sum(1 for found in cell.begin_instances_rec() if found.inst_cell().cell_index() == unit)
     progress(f"npn13G2: {drawn} drawn, {extracted} in {netlist}")
-    if drawn == 0 or drawn != extracted:
+
+    # Count each gate over active as one finger, as the extraction writes them.
+    fingers = (regions["GatPoly"] & regions["Activ"]).count()
+    transistors = len(re.findall(r"^x\S*\s.*\bsg13_(?:lv|hv)_[np]mos\b", text, re.IGNORECASE | re.MULTILINE))
+    progress(f"MOS: {fingers} fingers drawn, {transistors} in {netlist}")
+    if drawn + fingers == 0:
+        raise Failure("the drawing places no npn13G2 and no MOS")
+    if drawn != extracted:
         raise Failure(f"the drawing places {drawn} npn13G2 and {netlist} holds {extracted}")
+    if fingers != transistors:
+        raise Failure(f"the drawing has {fingers} MOS fingers and {netlist} holds {transistors}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure LU.b and the wide-metal spacing rules on a GDS file.")
     parser.add_argument("gds")
     parser.add_argument("--cell", help="cell to measure (default: the only top cell)")
-    parser.add_argument("--netlist", help="extracted netlist whose npn13G2 count the drawing must equal")
+    parser.add_argument("--netlist", help="extracted netlist whose npn13G2 and MOS counts the drawing must equal")
+    parser.add_argument("--without", action="append", default=[], metavar="METAL",
+                        choices=[layer for _, layers, _ in SPACING for layer in layers],
+                        help="a metal that the block must not draw, whose spacing group then counts no faults")
     args = parser.parse_args(argv)
     try:
-        regions, layout, cell = read(args.gds, args.cell)
+        regions, layout, cell = read(args.gds, args.cell, args.without)
         dbu = layout.dbu
         if args.netlist:
-            same_drawing(layout, cell, args.netlist)
+            same_drawing(layout, cell, regions, args.netlist)
         results = [("lub_max_um", round(latch_up(regions, dbu), 3))]
         for group, layers, rules in SPACING:
-            faults, least = wide_spacing(regions, dbu, layers, rules)
+            drawn = [layer for layer in layers if layer not in args.without]
+            if not drawn:
+                progress(f"{group}: {', '.join(layers)} not drawn, so no spacing to measure")
+                results.append((f"{group}_faults", 0))
+                continue
+            faults, least = wide_spacing(regions, dbu, drawn, rules)
             results.append((f"{group}_faults", faults))
             if least is None:
                 progress(f"{group}: no metal within {WINDOW * min(b for *_, b in rules):g} um of wide metal")

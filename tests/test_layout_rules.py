@@ -78,6 +78,28 @@ def test_drawn_units_must_match_the_extracted_netlist(layouts, tmp_path):
     assert result.returncode == 1 and "cannot read" in result.stderr
 
 
+def test_drawn_mos_fingers_must_match_the_extracted_netlist(layouts, tmp_path):
+    # The case's two gates cross the N+ area at 11 to 13 um, 20 to 22 um.
+    netlist = tmp_path / "trim_dac.spice"
+    netlist.write_text(".subckt trim_dac a b\nX0 a b a 0 sg13_lv_nmos w=2u l=0.13u\nX1 a b a 0 sg13_lv_nmos w=2u l=0.13u\n.ends\n")
+    assert measure(layouts / "two_gates.gds", "--netlist", netlist)["m1_faults"] == 0
+    netlist.write_text(".subckt trim_dac a b\nX0 a b a 0 sg13_lv_nmos w=2u l=0.13u\n.ends\n")
+    result = rules(layouts / "two_gates.gds", "--netlist", netlist)
+    assert result.returncode == 1 and "has 2 MOS fingers" in result.stderr
+    result = rules(layouts / "tie_far.gds", "--netlist", netlist)
+    assert result.returncode == 1 and "places no npn13G2 and no MOS" in result.stderr
+
+
+def test_metal_left_out_must_be_absent(layouts):
+    found = measure(layouts / "no_top_metal2.gds", "--without", "TopMetal2")
+    assert found["tm2_faults"] == 0 and "tm2_space_um" not in found
+    assert found["lub_max_um"] == pytest.approx(15.0, abs=0.03)
+    assert found["m1_space_um"] == pytest.approx(0.25, abs=1e-3)
+    result = rules(layouts / "clean.gds", "--without", "TopMetal2")
+    assert result.returncode == 1 and "which --without says it does not" in result.stderr
+    assert " = " not in result.stdout
+
+
 @pytest.mark.parametrize("case, message", [
     ("no_top_metal2.gds", "has no TopMetal2"),
     ("narrow_top_metal2.gds", "no line on TopMetal2 is wider than 5 um"),

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-LAYERS = {"Activ": (1, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0), "Metal1": (8, 0), "Metal2": (10, 0),
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0), "Metal1": (8, 0), "Metal2": (10, 0),
           "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal2": (134, 0)}
 
 
@@ -66,6 +66,8 @@ CASES = {
     "metal3_close": tie_and_wells() + metal1() + metals2_5(metal3_space=0.22) + top_metal2(),
     "top_metal2_close": tie_and_wells() + metal1() + metals2_5() + top_metal2(space=4.5),
     "no_top_metal2": tie_and_wells() + metal1() + metals2_5(),
+    "two_gates": tie_and_wells() + metal1() + metals2_5() + top_metal2()
+                 + [("GatPoly", 11.5, 19.8, 11.63, 22.2), ("GatPoly", 12.5, 19.8, 12.63, 22.2)],
     "narrow_top_metal2": tie_and_wells() + metal1() + metals2_5() + [("TopMetal2", 0, 100, 60, 104)],
     "no_n_plus": [box for box in tie_and_wells() if box[0] != "Activ" or box[1] in (0, 17, 41)]
                  + metal1() + metals2_5() + top_metal2(),
