@@ -89,13 +89,27 @@ def test_wide_units_count_their_emitters(layouts, tmp_path):
     assert result.returncode == 1 and "places 17 npn13G2" in result.stderr
 
 
-def test_groups_left_out_need_no_layer_and_print_nothing(layouts):
-    found = measure(layouts / "no_top_metal2.gds", "--groups", "m1", "mn")
+
+def test_drawn_mos_fingers_must_match_the_extracted_netlist(layouts, tmp_path):
+    # The case's two gates cross the N+ area at 11 to 13 um, 20 to 22 um.
+    netlist = tmp_path / "trim_dac.spice"
+    netlist.write_text(".subckt trim_dac a b\nX0 a b a 0 sg13_lv_nmos w=2u l=0.13u\nX1 a b a 0 sg13_lv_nmos w=2u l=0.13u\n.ends\n")
+    assert measure(layouts / "two_gates.gds", "--netlist", netlist)["m1_faults"] == 0
+    netlist.write_text(".subckt trim_dac a b\nX0 a b a 0 sg13_lv_nmos w=2u l=0.13u\n.ends\n")
+    result = rules(layouts / "two_gates.gds", "--netlist", netlist)
+    assert result.returncode == 1 and "has 2 MOS fingers" in result.stderr
+    result = rules(layouts / "tie_far.gds", "--netlist", netlist)
+    assert result.returncode == 1 and "places no npn13G2 and no MOS" in result.stderr
+
+
+def test_metal_left_out_must_be_absent(layouts):
+    found = measure(layouts / "no_top_metal2.gds", "--without", "TopMetal2")
+    assert found["tm2_faults"] == 0 and "tm2_space_um" not in found
     assert found["lub_max_um"] == pytest.approx(15.0, abs=0.03)
-    assert found["m1_faults"] == found["mn_faults"] == 0
-    assert not any(name.startswith("tm2") for name in found)
-    result = rules(layouts / "clean.gds", "--groups", "m1", "top")
-    assert result.returncode != 0 and " = " not in result.stdout
+    assert found["m1_space_um"] == pytest.approx(0.25, abs=1e-3)
+    result = rules(layouts / "clean.gds", "--without", "TopMetal2")
+    assert result.returncode == 1 and "which --without says it does not" in result.stderr
+    assert " = " not in result.stdout
 
 
 @pytest.mark.parametrize("case, message", [

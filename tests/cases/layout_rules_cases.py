@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-LAYERS = {"Activ": (1, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0), "Metal1": (8, 0), "Metal2": (10, 0),
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0), "Metal1": (8, 0), "Metal2": (10, 0),
           "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal2": (134, 0)}
 
 
@@ -69,6 +69,8 @@ CASES = {
     "top_metal2_close": tie_and_wells() + metal1() + metals2_5() + top_metal2(space=4.5),
     "clean_wide": tie_and_wells() + metal1() + metals2_5() + top_metal2(),
     "no_top_metal2": tie_and_wells() + metal1() + metals2_5(),
+    "two_gates": tie_and_wells() + metal1() + metals2_5() + top_metal2()
+                 + [("GatPoly", 11.5, 19.8, 11.63, 22.2), ("GatPoly", 12.5, 19.8, 12.63, 22.2)],
     "narrow_top_metal2": tie_and_wells() + metal1() + metals2_5() + [("TopMetal2", 0, 100, 60, 104)],
     "no_n_plus": [box for box in tie_and_wells() if box[0] != "Activ" or box[1] in (0, 17, 41)]
                  + metal1() + metals2_5() + top_metal2(),
