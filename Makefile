@@ -62,7 +62,7 @@ trim300-report: $(PYTHON)
 
 # draw every drawn block with the kit's npn13G2 cell and PCells, leaves before the top level
 # The kit's PCells load through KLAYOUT_PATH.
-DRAWN := lna_core
+DRAWN := lna_core etavolt_lna
 
 layout:
 	@$(PYTHON_EXE) -c "import klayout.db" || { echo "error: $(PYTHON_EXE) has no klayout module; set PYTHON_EXE"; exit 1; }

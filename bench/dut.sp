@@ -13,6 +13,12 @@ xle2 emit efoot2 ind_q10 l=0.2n
 xpad_in rfin pin pad_bump
 xpad_out rfout pout pad_bump
 
+* route loads of the top level between its blocks
+.include routes.sp
+.if (route_loads == 1)
+xroutes xdut.pbias xdut.iref_cb xdut.iref_ef 0 etavolt_routes
+.endif
+
 * corner temperature, read back by the trim search
 btemp tsense 0 v=temper
 rtemp tsense 0 1meg

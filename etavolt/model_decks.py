@@ -153,11 +153,10 @@ rtrim1 t1 trim1 1k
 rtrim0 t0 trim0 1k
 
 * bias chain with the top level's route loads
+.include {ROOT / "bench" / "routes.sp"}
 xbias pbias vdd 0 bias_ptat
 xdac pbias trim3 trim2 trim1 trim0 iref_cb iref_ef vdd 0 trim_dac
-cw_pbias pbias 0 10f
-cw_iref_cb iref_cb 0 20f
-cw_iref_ef iref_ef 0 20f
+xroutes pbias iref_cb iref_ef 0 etavolt_routes
 
 * CB stage with L_E1 and its tank, ports at rfin, emit1 and tank
 xcb rfin emit1 efoot tank iref_cb 0 cb_stage_extracted

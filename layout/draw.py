@@ -276,3 +276,110 @@ def resistor_cell_height(cell):
 
 def npn_unit(x, y, rotation=0):
     top.insert(pya.DCellInstArray(npn.cell_index(), pya.DCplxTrans(1.0, rotation, False, snap(x), snap(y))))
+
+
+# Levels above the drawn blocks
+
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+MIM = (36, 0)
+# Metal pin purpose, on which the blocks' labels stand
+PIN_PURPOSE = 25
+
+
+def start_top(name):
+    """Open a new layout with one top cell and no kit cells, for a level that places drawn blocks."""
+    global layout, top, index, npn
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    top = layout.create_cell(name)
+    index = {layer: layout.layer(*pair) for layer, pair in LAYERS.items()}
+    npn = None
+    return layout, top
+
+
+def read_block(path, name):
+    """A drawn block's GDS, read into a layout of its own and copied in as a new cell.
+
+    Cells of the same name in different blocks (npn13G2, PCell variants) get names of their own here.
+    """
+    path = Path(path)
+    if not path.exists():
+        fail(f"{path} does not exist; draw {name} first")
+    source = pya.Layout()
+    source.read(str(path))
+    found = source.cell(name)
+    if found is None:
+        fail(f"{path} has no cell {name}")
+    cell = layout.create_cell(name)
+    cell.copy_tree(found)
+    return cell
+
+
+def place_block(cell, x, y, mirror=False):
+    """Place a block with its bounding box's lower left corner at x, y, mirrored left to right if asked."""
+    bounds = cell.dbbox()
+    if mirror:
+        transform = pya.DCplxTrans(1.0, 180, True, snap(x + bounds.right), snap(y - bounds.bottom))
+    else:
+        transform = pya.DCplxTrans(1.0, 0, False, snap(x - bounds.left), snap(y - bounds.bottom))
+    top.insert(pya.DCellInstArray(cell.cell_index(), transform))
+    return transform
+
+
+def flat_region(cell, layer, transform=None):
+    """Every shape of a layer in a cell and below it, merged, in um of the level above."""
+    region = pya.Region(cell.begin_shapes_rec(layout.layer(*layer)))
+    region.merge()
+    if transform is not None:
+        region.transform(transform.to_itrans(layout.dbu))
+    return region
+
+
+def labels(cell, transform=None):
+    """The texts on the metals' pin purpose in a cell's own shapes: [(text, metal, point)]."""
+    found = []
+    for metal in METALS:
+        number = LAYERS[metal][0]
+        shapes = cell.shapes(layout.layer(number, PIN_PURPOSE))
+        for shape in shapes.each(pya.Shapes.STexts):
+            point = pya.DPoint(shape.dtext.x, shape.dtext.y)
+            found.append((shape.dtext.string, metal, transform * point if transform is not None else point))
+    return found
+
+
+def net_region(cell, metal, point, transform=None):
+    """The metal of the net under a point, traced through the vias: {metal: Region} in nm of the level above.
+
+    A TopVia1 on a MIM plate joins the capacitor's top plate to TopMetal1, not to Metal5, so it is left out.
+    """
+    metals = [flat_region(cell, LAYERS[name], transform) for name in METALS]
+    vias = [flat_region(cell, LAYERS[name], transform) for name in VIAS]
+    vias[VIAS.index("TopVia1")] -= flat_region(cell, MIM, transform)
+    probe = pya.Region(pya.Box(round(point.x / layout.dbu) - 1, round(point.y / layout.dbu) - 1,
+                               round(point.x / layout.dbu) + 1, round(point.y / layout.dbu) + 1))
+    net = [pya.Region() for _ in METALS]
+    net[METALS.index(metal)] = metals[METALS.index(metal)].interacting(probe)
+    changed = True
+    while changed:
+        changed = False
+        for level in range(len(METALS)):
+            grown = net[level].dup()
+            if level > 0:
+                grown += metals[level].interacting(vias[level - 1].interacting(net[level - 1]))
+            if level < len(METALS) - 1:
+                grown += metals[level].interacting(vias[level].interacting(net[level + 1]))
+            grown.merge()
+            if grown.area() != net[level].area():
+                net[level], changed = grown, True
+    return dict(zip(METALS, net))
+
+
+def region_box(region):
+    """Bounding box of a region in nm, in um as (x1, y1, x2, y2)."""
+    bounds = region.bbox().to_dtype(layout.dbu)
+    return (bounds.left, bounds.bottom, bounds.right, bounds.top)
+
+
+def um_region(x1, y1, x2, y2):
+    return pya.Region(pya.DBox(x1, y1, x2, y2).to_itype(layout.dbu))
