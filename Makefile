@@ -10,7 +10,8 @@ PYTHON_EXE ?= python3
 export PYTHON_EXE
 
 .PHONY: all venv typical bench pytest signoff test clean trim300 trim300-report layout layout-png crossings \
-	datasheet datasheet-runs datasheet-plots logic flow flow-png records model-params grid noise-table
+	datasheet datasheet-runs datasheet-plots logic flow flow-png records model-params grid noise-table \
+	route-loads views
 
 all: typical
 
@@ -70,6 +71,35 @@ layout:
 		echo "KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/$$block.py"; \
 		KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/$$block.py || exit 1; \
 	done
+
+# print the top level's route loads for bench/routes.sp, from the macro's extraction less the blocks' own
+route-loads: $(PYTHON) layout
+	@for config in etavolt_lna lna_core bias_ptat trim_dac; do \
+		signoff extract signoff/$$config.toml || exit 1; \
+	done
+	$(PYTHON) -m etavolt.route_loads --extracted build/extracted
+
+# gather what a chip team takes: layout, abstract, netlists, Touchstone files at four corners and the model
+# Each corner's sparam run is kept as build/views-runs/sparam_CORNER, and its log beside it.
+VIEWS := build/views
+VIEW_RUNS := build/views-runs
+VIEW_CORNERS := tt slow_cold slow_hot fast_cold
+
+views: $(PYTHON) layout
+	@rm -rf $(VIEWS) && mkdir -p $(VIEWS)/spice $(VIEWS)/sparam $(VIEWS)/model $(VIEW_RUNS)
+	cp build/layout/etavolt_lna.gds build/layout/etavolt_lna.lef $(VIEWS)/
+	cp design/*.sp $(VIEWS)/spice/
+	signoff extract signoff/etavolt_lna.toml etavolt_lna
+	cp build/extracted/etavolt_lna.spice $(VIEWS)/spice/etavolt_lna_extracted.spice
+	@for corner in $(VIEW_CORNERS); do \
+		echo "== sparam at $$corner"; \
+		log=$(VIEW_RUNS)/sparam_$$corner.log; \
+		signoff sim -j 1 --out $(VIEW_RUNS)/sparam_$$corner $(CONFIG) sparam --corner $$corner > $$log 2>&1 \
+			|| { tail -5 $$log; echo "error: sparam at $$corner failed, see $$log"; exit 1; }; \
+		cp $(VIEW_RUNS)/sparam_$$corner/spec/sparam/$$corner/sparam.s2p $(VIEWS)/sparam/etavolt_lna_$$corner.s2p || exit 1; \
+	done
+	cp model/etavolt_lna.sv model/etavolt_lna_tt.svh $(VIEWS)/model/
+	@find $(VIEWS) -type f | sort
 
 # write the layout pictures for the docs
 layout-png: layout

@@ -41,6 +41,9 @@ def macro_text(name, width, height, pins, obstructions):
             raise LefError(f"the pin {pin} has direction {direction} and use {use}")
         if not shapes:
             raise LefError(f"the pin {pin} has no shape")
+        unknown = {layer for layer, _ in shapes} - set(LAYER_NAMES)
+        if unknown:
+            raise LefError(f"no routing layer {', '.join(sorted(unknown))} for the pin {pin}")
         lines += [f"  PIN {pin}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT"]
         for layer in LAYER_NAMES:
             boxes = [box for shape_layer, box in shapes if shape_layer == layer]
