@@ -3,7 +3,7 @@
 from pathlib import Path
 
 import draw
-from draw import (BASE_HALF, COLLECTOR_HALF, CUTS, box, cuts, fail, gate_bar, label, mos, place, require, resistor,
+from draw import (BASE_HALF, COLLECTOR_HALF, CUTS, box, cuts, fail, gate_bar, label, mos_at, place, require, resistor,
                   snap, stack, tie, via_column, well, well_tie)
 
 SCHEMATIC_FILE = Path("design/bias_ptat.sp")
@@ -229,7 +229,7 @@ for row, y in enumerate(mos_ys):
     bars = []
     for column in range(MOS_COLUMNS + 2):
         x = mos_x0 + column * unit_pitch
-        active, strips, gates = mos("pmos", UNIT_WIDTH, MIRROR_LENGTH, UNIT_FINGERS, x, y)
+        active, strips, gates = mos_at("pmos", UNIT_WIDTH, MIRROR_LENGTH, UNIT_FINGERS, x, y)
         bar = gate_bar(gates)
         dummy = column in (0, MOS_COLUMNS + 1)
         for k, strip in enumerate(strips):
@@ -271,7 +271,7 @@ for row, y in enumerate(mos_ys):
 
 # Draw the sense PMOS and the inverter PMOS at the right of the first row
 y = mos_ys[0]
-active, strips, gates = mos("pmos", SENSE[0], SENSE[1], int(SENSE[2]), sense_x, y)
+active, strips, gates = mos_at("pmos", SENSE[0], SENSE[1], int(SENSE[2]), sense_x, y)
 bar = gate_bar(gates)
 for k, strip in enumerate(strips):
     if k % 2 == 0:
@@ -287,7 +287,7 @@ middle = (active[0] + active[2]) / 2
 via_column("Metal1", "Metal3", middle, (bar[1] + bar[3]) / 2)
 box("Metal3", middle - 0.19, y + PBIAS_LANE[1] - 0.1, middle + 0.19, (bar[1] + bar[3]) / 2)
 
-active, strips, gates = mos("pmos", INVERT_P[0], INVERT_P[1], 1, invert_x, y)
+active, strips, gates = mos_at("pmos", INVERT_P[0], INVERT_P[1], 1, invert_x, y)
 bar = gate_bar(gates)
 box("Metal1", strips[0][0], y + MOS_RAIL[1], strips[0][2], strips[0][3])
 box("Metal1", strips[-1][0], strips[-1][1], kick_lane + 0.15, strips[-1][3])
@@ -302,7 +302,7 @@ nmos_y = channel + 2.0
 pad = (channel + 1.25, channel + 1.9)
 pulldown_x = sense_x - 1.0 - active_width("nmos", PULLDOWN)
 require(pulldown_x > resistor_x0 + (SEGMENTS + 2) * RESISTOR_PITCH, "the pull-down runs into the PTAT segments")
-active, strips, gates = mos("nmos", PULLDOWN[0], PULLDOWN[1], 1, pulldown_x, nmos_y)
+active, strips, gates = mos_at("nmos", PULLDOWN[0], PULLDOWN[1], 1, pulldown_x, nmos_y)
 pulldown_bar = gate_bar(gates)
 box("Metal1", strips[0][0], channel_tie[1] - 0.2, strips[0][2], strips[0][3])
 box("Metal1", strips[-1][0] - 0.2, pad[0], strips[-1][2], strips[-1][3])
@@ -318,7 +318,7 @@ box("Metal2", gate_x - 0.19, pulldown_bar[1], gate_x + 0.19, mos_y0 + MOS_RAIL[1
 cuts(*CUTS["Metal1"], gate_x - 0.3, mos_y0 + MOS_RAIL[0], gate_x + 0.3, mos_y0 + MOS_RAIL[1])
 box("Metal2", gate_x - 0.3, mos_y0 + MOS_RAIL[0], gate_x + 0.3, mos_y0 + MOS_RAIL[1])
 
-active, strips, gates = mos("nmos", INVERT_N[0], INVERT_N[1], 1, invert_n_x, nmos_y)
+active, strips, gates = mos_at("nmos", INVERT_N[0], INVERT_N[1], 1, invert_n_x, nmos_y)
 bar = gate_bar(gates)
 box("Metal1", strips[0][0], channel_tie[1] - 0.2, strips[0][2], strips[0][3])
 box("Metal1", strips[-1][0], pad[0], strips[-1][2], strips[-1][3])
@@ -331,7 +331,7 @@ box("Metal2", invert_n_gate[0] - 0.19, invert_n_gate[1], invert_n_gate[0] + 0.19
 box("Metal2", sense_x_drop, sense_run[0], invert_n_gate[0] + 0.19, sense_run[1])
 box("Metal2", sense_plate[0], sense_run[0], sense_plate[0] + 0.6, sense_plate[3])
 
-active, strips, gates = mos("nmos", KICK[0], KICK[1], 1, kick_x, nmos_y)
+active, strips, gates = mos_at("nmos", KICK[0], KICK[1], 1, kick_x, nmos_y)
 bar = gate_bar(gates)
 box("Metal1", strips[0][0], channel_tie[1] - 0.2, strips[0][2], strips[0][3])
 box("Metal1", strips[-1][0], pad[0], strips[-1][2], strips[-1][3])

@@ -315,7 +315,7 @@ def npn_unit(x, y, rotation=0):
     top.insert(pya.DCellInstArray(npn.cell_index(), pya.DCplxTrans(1.0, rotation, False, snap(x), snap(y))))
 
 
-def mos(kind, w, l, ng, x, y):
+def mos_at(kind, w, l, ng, x, y):
     """Place an sg13_lv MOS PCell with its active's lower left corner at x, y.
 
     Return (active, strips, gates) in um: the active box, the source and drain Metal1 strips and the gate
