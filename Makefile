@@ -11,7 +11,7 @@ export PYTHON_EXE
 
 .PHONY: all venv typical bench pytest signoff test clean trim300 trim300-report layout layout-png crossings \
 	datasheet datasheet-runs datasheet-plots logic flow flow-png records model-params grid noise-table \
-	route-loads views
+	route-loads views merged
 
 all: typical
 
@@ -24,7 +24,7 @@ venv: $(PYTHON)
 
 # run the whole LNA at one corner, one bench after another
 # Every bench runs before the status is returned, so one miss never hides the other results.
-typical: $(PYTHON) layout
+typical: $(PYTHON) merged
 	@status=0; \
 	for bench in $(BENCHES); do \
 		echo "== $$bench at $(CORNER)"; \
@@ -34,7 +34,7 @@ typical: $(PYTHON) layout
 	exit $$status
 
 # run one bench, as in make bench BENCH=sparam CORNER=slow_hot
-bench: $(PYTHON) layout
+bench: $(PYTHON) merged
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # run the trim bench with 300 mismatch samples at both process extremes
@@ -45,7 +45,7 @@ TRIM_JOBS ?= 2
 TRIM_OUT ?= build/trim300
 TRIM_CORNERS := slow_cold fast_cold
 
-trim300: $(PYTHON) layout
+trim300: $(PYTHON) merged
 	@mkdir -p $(TRIM_OUT); \
 	status=0; \
 	for corner in $(TRIM_CORNERS); do \
@@ -72,11 +72,27 @@ layout:
 		KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/$$block.py || exit 1; \
 	done
 
+# join the parallel MOS fingers of the drawn blocks' extractions, which the benches simulate
+# Magic writes each finger as a device of its own (about 1,500 in the trim DAC), which slows every
+# transient tenfold; etavolt/merge_fingers.py joins them as the schematic writes them. The macro's
+# configuration reads its joined netlist through [vars] extracted, emptied here to take Magic's own.
+MERGED := bias_ptat trim_dac etavolt_lna
+
+merged: $(PYTHON) layout
+	@mkdir -p build/merged
+	@for block in $(MERGED); do \
+		case $$block in etavolt_lna) vars="-D extracted=" ;; *) vars="" ;; esac; \
+		signoff extract $$vars signoff/$$block.toml $$block > build/merged/$$block.log 2>&1 \
+			|| { cat build/merged/$$block.log; exit 1; }; \
+		$(PYTHON) -m etavolt.merge_fingers build/extracted/$$block.spice build/merged/$$block.spice || exit 1; \
+	done
+
 # print the top level's route loads for bench/routes.sp, from the macro's extraction less the blocks' own
-route-loads: $(PYTHON) layout
-	@for config in etavolt_lna lna_core bias_ptat trim_dac; do \
+route-loads: $(PYTHON) merged
+	@for config in lna_core bias_ptat trim_dac; do \
 		signoff extract signoff/$$config.toml || exit 1; \
 	done
+	signoff extract -D extracted= signoff/etavolt_lna.toml
 	$(PYTHON) -m etavolt.route_loads --extracted build/extracted
 
 # gather what a chip team takes: layout, abstract, netlists, Touchstone files at four corners and the model
@@ -85,12 +101,12 @@ VIEWS := build/views
 VIEW_RUNS := build/views-runs
 VIEW_CORNERS := tt slow_cold slow_hot fast_cold
 
-views: $(PYTHON) layout
+views: $(PYTHON) merged
 	@rm -rf $(VIEWS) && mkdir -p $(VIEWS)/spice $(VIEWS)/sparam $(VIEWS)/model $(VIEW_RUNS)
 	cp build/layout/etavolt_lna.gds build/layout/etavolt_lna.lef $(VIEWS)/
 	cp design/*.sp $(VIEWS)/spice/
-	signoff extract signoff/etavolt_lna.toml etavolt_lna
 	cp build/extracted/etavolt_lna.spice $(VIEWS)/spice/etavolt_lna_extracted.spice
+	cp build/merged/etavolt_lna.spice $(VIEWS)/spice/etavolt_lna_extracted_joined.spice
 	@for corner in $(VIEW_CORNERS); do \
 		echo "== sparam at $$corner"; \
 		log=$(VIEW_RUNS)/sparam_$$corner.log; \
@@ -113,7 +129,7 @@ CROSSING_CONFIG := bench/crossings.toml
 CROSSING_CORNERS := slow_cold_hv fast_hot_lv slowhbt_fastrc_cold slowhbt_fastrc_hot fasthbt_slowrc_cold fasthbt_slowrc_hot
 CROSSING_BENCHES := sparam noise startup input_dc bias_chain bias_loop supply_step
 
-crossings: $(PYTHON) layout
+crossings: $(PYTHON) merged
 	@mkdir -p build/crossings; \
 	status=0; \
 	for corner in $(CROSSING_CORNERS); do \
@@ -134,7 +150,7 @@ GRID_JOBS ?= 3
 GRID_CORNERS := $(foreach process,ss tt ff,$(foreach supply,1v08 1v2 1v32,$(process)_$(supply)))
 GRID_LABEL ?= make grid $(shell date -u +%Y-%m-%d)
 
-grid: $(PYTHON) layout
+grid: $(PYTHON) merged
 	@mkdir -p $(GRID_OUT); \
 	for corner in $(GRID_CORNERS); do \
 		for bench in sparam noise; do \
@@ -150,7 +166,7 @@ grid: $(PYTHON) layout
 # list each instance's part of the noise figure at one corner, as in make noise-table CORNER=slow_hot
 NOISE_TABLE_OUT := build/noise_table
 
-noise-table: $(PYTHON) layout
+noise-table: $(PYTHON) merged
 	signoff sim --out $(NOISE_TABLE_OUT)/$(CORNER) $(CONFIG) noise --corner $(CORNER)
 	$(PYTHON) -m etavolt.noise_table $(NOISE_TABLE_OUT)/$(CORNER)/spec/noise/$(CORNER) --init $(NOISE_TABLE_OUT)/$(CORNER)/spice
 
@@ -160,7 +176,7 @@ DATASHEET_RUNS := build/datasheet
 DATASHEET_CORNERS := tt slow_cold slow_hot fast_cold
 DATASHEET_CONFIG := bench/datasheet.toml
 
-datasheet-runs: $(PYTHON) layout
+datasheet-runs: $(PYTHON) merged
 	@mkdir -p $(DATASHEET_RUNS); \
 	status=0; \
 	for corner in $(DATASHEET_CORNERS); do \
@@ -189,7 +205,7 @@ RECORDS ?= build/records
 MODEL_OUT ?= build/model
 MODEL_CORNERS := tt slow_cold slow_hot fast_cold
 
-records: $(PYTHON) layout
+records: $(PYTHON) merged
 	@mkdir -p $(MODEL_OUT); \
 	status=0; \
 	for corner in $(MODEL_CORNERS); do \
@@ -202,7 +218,7 @@ records: $(PYTHON) layout
 	exit $$status
 
 # refit the model's default parameters at tt
-model-params: $(PYTHON) layout
+model-params: $(PYTHON) merged
 	signoff sim --out $(MODEL_OUT)/tt $(CONFIG) model --corner tt
 	cp $(MODEL_OUT)/tt/spec/model/tt/etavolt_lna_tt.svh model/etavolt_lna_tt.svh
 
@@ -226,7 +242,7 @@ pytest: $(PYTHON)
 	$(PYTHON) -m pytest -v tests
 
 # judge every configuration, then list what is still open
-signoff: $(PYTHON) layout
+signoff: $(PYTHON) merged
 	@status=0; \
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \

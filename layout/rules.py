@@ -140,7 +140,8 @@ def wide_spacing(regions, dbu, layers, rules):
 def same_drawing(layout, cell, regions, netlist):
     """Fail unless the extracted netlist holds as many npn13G2 emitters and MOS fingers as the drawing places.
 
-    The drawing's npn13G2 cells are the kit's unit and static copies named npn13G2_nxN of the PCell at Nx = N.
+    The drawing's npn13G2 cells are the kit's unit and static copies named npn13G2_nxN of the PCell at Nx = N,
+    either with a $N suffix where a parent layout holds more than one copy.
     Emitters are counted rather than devices, because the extraction may join parallel units into one.
     """
     try:
@@ -154,9 +155,10 @@ def same_drawing(layout, cell, regions, netlist):
     drawn = 0
     for found in cell.begin_instances_rec():
         name = found.inst_cell().name
-        if name == "npn13G2":
+        # A parent layout that reads two blocks names the second block's copy npn13G2$1, and so on.
+        if re.fullmatch(r"npn13G2(\$\d+)?", name):
             drawn += 1
-        elif multiplier := re.fullmatch(r"npn13G2_nx(\d+)", name):
+        elif multiplier := re.fullmatch(r"npn13G2_nx(\d+)(\$\d+)?", name):
             drawn += int(multiplier.group(1))
     progress(f"npn13G2: {drawn} drawn, {extracted} in {netlist}")
 

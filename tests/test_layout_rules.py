@@ -79,14 +79,20 @@ def test_drawn_units_must_match_the_extracted_netlist(layouts, tmp_path):
 
 
 def test_wide_units_count_their_emitters(layouts, tmp_path):
+    # The case places one npn13G2, two npn13G2_nx8 and three npn13G2$1: 20 emitters.
     netlist = tmp_path / "bias_ptat.spice"
     netlist.write_text(".subckt bias_ptat a b c\nX1 a a c vss npn13g2 nx=1\nX2 b a c vss npn13g2 nx=8\n"
-                       "X3 b a c vss npn13g2 nx=8\n.ends\n")
+                       "X3 b a c vss npn13g2 nx=8\nX4 a a c vss npn13g2 nx=3\n.ends\n")
     assert measure(layouts / "clean_wide.gds", "--netlist", netlist)["lub_max_um"] == pytest.approx(15.0, abs=0.03)
     netlist.write_text(".subckt bias_ptat a b c\nX1 a a c vss npn13g2 nx=1\nX2 b a c vss npn13g2 nx=1\n"
                        "X3 b a c vss npn13g2 nx=1\n.ends\n")
     result = rules(layouts / "clean_wide.gds", "--netlist", netlist)
-    assert result.returncode == 1 and "places 17 npn13G2" in result.stderr
+    assert result.returncode == 1 and "places 20 npn13G2" in result.stderr
+    # without the copies the drawing's count falls short of the netlist's
+    netlist.write_text(".subckt bias_ptat a b c\nX1 a a c vss npn13g2 nx=1\nX2 b a c vss npn13g2 nx=8\n"
+                       "X3 b a c vss npn13g2 nx=8\n.ends\n")
+    result = rules(layouts / "clean_wide.gds", "--netlist", netlist)
+    assert result.returncode == 1 and "places 20 npn13G2" in result.stderr and "holds 17" in result.stderr
 
 
 

@@ -9,15 +9,16 @@ LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "N
           "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal2": (134, 0)}
 
 
-def draw(boxes, units=0, wide_units=0):
-    """Layout of one top cell from (layer, x1, y1, x2, y2) boxes in um, with units empty npn13G2 cells
-    and wide_units empty npn13G2_nx8 cells."""
+def draw(boxes, units=0, wide_units=0, copied_units=0):
+    """Layout of one top cell from (layer, x1, y1, x2, y2) boxes in um, with units empty npn13G2 cells,
+    wide_units empty npn13G2_nx8 cells and copied_units empty npn13G2$1 cells, as a parent layout names a copy."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("lna_core")
     for name, *corners in boxes:
         top.shapes(layout.layer(*LAYERS[name])).insert(db.DBox(*corners))
-    for cell_name, count, y in (("npn13G2", units, 0), ("npn13G2_nx8", wide_units, 10)):
+    for cell_name, count, y in (("npn13G2", units, 0), ("npn13G2_nx8", wide_units, 10),
+                                ("npn13G2$1", copied_units, 20)):
         if count:
             unit = layout.create_cell(cell_name)
             unit.shapes(layout.layer(*LAYERS["Metal1"])).insert(db.DBox(0, 0, 1, 1))
@@ -81,7 +82,8 @@ CASES = {
 folder = Path(sys.argv[1])
 folder.mkdir(parents=True, exist_ok=True)
 for name, boxes in CASES.items():
-    draw(boxes, units={"clean": 2, "clean_wide": 1}.get(name, 0), wide_units=2 if name == "clean_wide" else 0).write(
+    draw(boxes, units={"clean": 2, "clean_wide": 1}.get(name, 0), wide_units=2 if name == "clean_wide" else 0,
+         copied_units=3 if name == "clean_wide" else 0).write(
         str(folder / f"{name}.gds"))
 (folder / "unreadable.gds").write_text("this is not a GDS stream\n")
 print(f"wrote {len(CASES) + 1} layouts to {folder}")
