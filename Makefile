@@ -110,7 +110,7 @@ views: $(PYTHON) merged
 	@for corner in $(VIEW_CORNERS); do \
 		echo "== sparam at $$corner"; \
 		log=$(VIEW_RUNS)/sparam_$$corner.log; \
-		signoff sim -j 1 --out $(VIEW_RUNS)/sparam_$$corner $(CONFIG) sparam --corner $$corner > $$log 2>&1 \
+		signoff sim -j 1 --out $(VIEW_RUNS)/sparam_$$corner signoff/etavolt_lna.toml sparam --corner $$corner > $$log 2>&1 \
 			|| { tail -5 $$log; echo "error: sparam at $$corner failed, see $$log"; exit 1; }; \
 		cp $(VIEW_RUNS)/sparam_$$corner/spec/sparam/$$corner/sparam.s2p $(VIEWS)/sparam/etavolt_lna_$$corner.s2p || exit 1; \
 	done

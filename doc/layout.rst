@@ -346,3 +346,264 @@ wire resistance or inductance. R_O's stripes are fed from one side along
 single thin lines, so their series resistance and the current density of the
 follower's straps (IC2 of 3.5 mA at tt) have not been checked against the
 kit's limits.
+
+Bias core
+=========
+
+``bias_ptat`` is drawn by ``layout/bias_ptat.py`` in the same style: the
+kit's npn13G2 cell for the unit side, a static copy of the kit's npn13G2
+PCell at Nx = 8 for the eight-times side (named ``npn13G2_nx8``, so that the
+rules bench can count its emitters), the kit's rppd and MOS PCells, plain
+boxes and vias. It reads every count and size from ``design/bias_ptat.sp``
+and stops with an error where the floorplan cannot draw them: unequal unit
+counts on the two sides, counts that do not split evenly over the rows, an
+npn of another Nx, a bent rppd, mirror devices of unequal size or of a finger
+count that is no whole number of units. ``make layout`` writes
+``build/layout/bias_ptat.gds``, 122.5 by 80.8 um.
+
+.. image:: bias_ptat_layout.png
+   :width: 100%
+
+Floorplan and matching
+----------------------
+
+- The npn array. Four rows of ten cells: a dummy unit at each end and eight
+  active cells, four of each side, in the order B A B A A B A B on the outer
+  rows and A B A B B A B A on the inner rows, so that each side's centroid is
+  the array's centre in both directions and a linear gradient along or across
+  the array gives both sides the same mean. Each instance of the kit draws its
+  own area error, so the pair's delta-VBE error falls with the square root of
+  the 16 instances a side (the schematic's comment gives 1.8% sigma of IC1).
+  A substrate tie runs under each row and a ring round the array, so every
+  N+ area is within 3.4 um of a tie (LU.b, measured below).
+- The PTAT resistor. Four equal rppd segments of 4 by 2.63 um side by side
+  between two dummy segments, chained at their tops and bottoms in turn. The
+  chain keeps the single 11.32 um resistor's value with the segments' contact
+  heads (``design/bias_ptat.sp`` gives the sizes). It sits in the channel
+  between the npn and the PMOS arrays, beside the start-up NMOS.
+- The PMOS mirror. ``xmp_diode`` and ``xmp_base`` are each 12 units of 8
+  fingers (4 um by 1 um a finger); the 24 units stand in four rows of six
+  between a dummy unit at each end, the two devices alternating in a
+  checkerboard whose inner rows are flipped, so both have the same centroid.
+  Each row has an n-well tie rail under it.
+- The start-up devices (the sense PMOS, the long pull-down, the inverter and
+  the kick NMOS) stand at the right of the first PMOS row and under it.
+- The supplies run over the whole width on Metal5 rails 4.5 um wide, vdd on
+  top and vss at the bottom; pbias leaves on Metal4 at the right edge. The
+  internal nets ``base``, ``emitter``, ``sense`` and ``kick`` are labelled in
+  the top cell, so that the extraction keeps the names that the benches probe
+  (``v(xbias.base)``, ``v(xbias.sense)``).
+
+Checks
+------
+
+``signoff/bias_ptat.toml`` (kind analog) runs the kit's DRC deck, LVS,
+capacitance extraction, the rules bench (``layout/rules.py`` with
+``--without TopMetal2``: the block must draw no TopMetal2, which the top level
+keeps for its own routes) and one bench of the project's own,
+``bench/ptat_current.sp``: the extracted core alone, started by a supply ramp
+over 10 us and loaded on pbias as the DAC loads it at code 1000, with its
+current copied out by a replica of the diode PMOS at the same drain voltage
+and compared with VT ln 8 / R of a replica of the resistor chain at the same
+temperature. Its row ``ptat_law`` holds the error within 5% at tt, slow_cold
+(ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C). The row is judged
+without mismatch. The error rises with temperature and supply (at fast_hot
+3.99, 4.46 and 4.84% at 1.08, 1.2 and 1.32 V; at tt 1.74, 2.78 and 4.02% at
+-20, 27 and 85 C, ``signoff sim --at`` runs in ``build/wk/ptat_vdd`` and
+``build/wk/ptat_t`` on commit 13153ed), and the schematic gives the same
+figures to 0.001% (``--schematic``), so it is the core's own and not the
+drawing's. With mismatch the error spreads widely: 10 samples at fast_hot
+gave 1.01 to 7.05%, 4 of them beyond 5% (a scratch copy of the configuration
+with ``samples = 10``, ``build/wk/ptat_mm``, same commit). That spread is the
+core's IC1 spread before trim, which the trim removes and the trim rows judge
+over samples; ``ptat_law`` is a check that the drawn core starts and follows
+its law, not a bound on the untrimmed current.
+
+Trim DAC
+========
+
+``trim_dac`` is drawn by ``layout/trim_dac.py``. Every current cell is built
+from one unit PMOS of its output, the kit's MOS PCell at 1 um length: 4
+fingers of 3.705 um for iref_cb and 12 fingers of 3.595 um for iref_ef (43.14
+um, the nearest width on the 5 nm grid to the schematic's 1% above 300/104 of
+the iref_cb unit). Each output's base cell (30 units) and binary cells (8, 4,
+2 and 1 units) fill one array: 3 rows of 15 for iref_cb and 9 rows of 5 for
+iref_ef. The script reads the units from ``design/trim_dac.sp`` and stops
+where a cell is no whole number of units, a binary cell's count is not its
+weight, or the units do not fill the array. ``make layout`` writes
+``build/layout/trim_dac.gds``, 133.1 by 128.3 um.
+
+.. image:: trim_dac_layout.png
+   :width: 100%
+
+Floorplan and matching
+----------------------
+
+- Each array is point-symmetric: the one-unit cell takes the array's centre,
+  and every other unit is placed with its twin mirrored through the centre,
+  nearest pairs first to the bit 1 cell, then bit 2, bit 3 and the base cell.
+  Each cell's centroid is therefore the array's centre, and a linear gradient
+  moves every cell's current by the same ratio, which keeps the steps in
+  proportion. A dummy unit closes each row at both ends and a dummy row
+  closes the array at top and bottom; dummies have every terminal on vdd.
+- The rows run in groups of at most 24 um between n-well tie rows (LU.a
+  allows 20 um from any point to a tie).
+- Each row's gates drop to one track a net above the row (pbias and the four
+  gate nets), and the tracks run to trunks on Metal3 along the left edge; the
+  drains join an output trunk on the right.
+- The pin buffers and gate switches stand under the arrays, one slice a bit,
+  between the vss rail and the iref_ef array. pbias enters on Metal4 at the
+  left edge, iref_cb and iref_ef leave on Metal4 at the right edge, and
+  trim3 to trim0 enter on Metal2 at the bottom edge.
+
+Checks
+------
+
+``signoff/trim_dac.toml`` (kind analog) runs DRC, LVS, capacitance extraction,
+the rules bench (``--without TopMetal2``) and the project's own step bench,
+``bench/dac_steps.sp``: the extracted DAC alone, pbias set by a diode of the
+core's size at the core's current of the corner, both outputs held by
+voltage sources at their node voltages in the macro at code 1000, and the 16
+codes swept. ``python -m etavolt.dac`` reads both output currents and prints
+the largest step error from the mean step, in LSB; its tests are in
+``tests/test_dac.py``. The row ``dac_steps`` holds it at 0.5 LSB at most,
+which also makes both outputs monotonic, at tt, slow_cold and fast_cold, each
+over 5 mismatch samples. The planted fault ``tests/faults/trim_bits_reversed.patch``
+wires the iref_cb binary cells to the gate nets in reverse order in the
+schematic and the drawing alike, so LVS still matches, and this row must
+catch it (it is also listed in ``signoff/etavolt.toml``, where the trim row
+must catch it).
+
+Macro
+=====
+
+``layout/etavolt_lna.py`` reads the three drawn blocks' GDS files, each into a
+cell of its own, and places them: the trim DAC and the bias core side by side
+on the bottom edge, both mirrored left to right so that the DAC's outputs
+face a 20 um strip along the macro's left edge, and ``lna_core`` above them
+past a 12 um channel. It reads each leaf's pins from its labels and checks
+them against the pin contract at the head of the script (port, metal, edge
+and least depth), and stops where a leaf draws TopMetal1 or TopMetal2, which
+the top level keeps for its own routes, or where a route would touch another
+net's metal in a block. ``make layout`` writes
+``build/layout/etavolt_lna.gds`` and ``build/layout/etavolt_lna.lef``; the
+macro is 285.62 by 278.76 um.
+
+.. image:: etavolt_lna_layout.png
+   :width: 100%
+
+- pbias crosses the 10 um gap between the leaves on Metal4, and their Metal5
+  rails are joined across it.
+- iref_cb and iref_ef leave the DAC's left edge on Metal4, rise in the strip
+  on Metal3 and cross over the core on TopMetal2 lines 2 um wide to the
+  core's reference capacitors, with 3 um between lines.
+- vdd lands on a 30 um TopMetal2 square over C_VDD and feeds the leaves'
+  rails down the strip; vss lands on a 30 um square right of the core's
+  ground bar and drops to the leaves' bottom rails; rfin and rfout land on
+  30 um squares over C_DC and beside the core's rfout landing. TopMetal2
+  keeps 5.5 um beside any line wider than 5 um.
+- The inductor pins reach the edges on 2 um lines: emit1 (Metal4) and efoot
+  (TopMetal2) on the left, tank and emit (TopMetal2) on the top, efoot2
+  (TopMetal2) on the right. trim3 to trim0 are the DAC's own Metal2 pins on
+  the bottom edge.
+
+The LEF abstract (``layout/lef.py``, tests in ``tests/test_lef.py``) gives
+the macro as CLASS BLOCK with its origin at the lower left corner, each pin's
+shapes on its own metal with its direction and use, and every other piece of
+metal of Metal1 to TopMetal2 as an obstruction.
+
+.. list-table:: Pins of the macro, from build/layout/etavolt_lna.lef
+   :header-rows: 1
+
+   * - Pin
+     - Direction, use
+     - Layer
+     - Box (um)
+   * - rfin
+     - input, analog
+     - TopMetal2
+     - 19.82, 204.91 to 49.82, 234.91
+   * - rfout
+     - output, analog
+     - TopMetal2
+     - 197.10, 239.16 to 227.10, 269.16
+   * - vdd
+     - inout, power
+     - TopMetal2
+     - 144.50, 189.83 to 174.50, 219.83
+   * - vss
+     - inout, ground
+     - TopMetal2
+     - 197.10, 140.28 to 227.10, 170.28
+   * - emit1
+     - inout, analog
+     - Metal4
+     - 0, 214.01 to 2, 215.01
+   * - efoot
+     - inout, analog
+     - TopMetal2
+     - 0, 189.20 to 2, 191.20
+   * - tank
+     - inout, analog
+     - TopMetal2
+     - 108.56, 276.76 to 110.56, 278.76
+   * - emit
+     - inout, analog
+     - TopMetal2
+     - 187.94, 276.76 to 189.94, 278.76
+   * - efoot2
+     - inout, analog
+     - TopMetal2
+     - 283.62, 173.89 to 285.62, 175.89
+   * - trim3, trim2, trim1, trim0
+     - input, signal
+     - Metal2
+     - 1.2 by 1 um at x 143.82, 134.82, 125.82 and 116.82 on the bottom edge
+
+Route loads
+-----------
+
+``design/etavolt_lna.sp`` holds only the three blocks, because LVS refuses
+ideal capacitors. The top level's own routes load pbias, iref_cb and iref_ef
+in the benches instead, from ``bench/routes.sp`` (included by
+``bench/dut.sp`` and the model's decks, and left out where a configuration
+extracts the whole macro, by ``route_loads = 0``). ``make route-loads``
+extracts the macro and the three blocks and prints each route's capacitance
+as the macro's less the blocks' own on the same net
+(``python -m etavolt.route_loads``): 4.7 fF on pbias, 10.7 fF on iref_cb and
+22.0 fF on iref_ef, the values in ``bench/routes.sp``. It also prints what the
+top level adds on the RF pins, which the benches of ``signoff/etavolt.toml``
+do not load: 6.4 fF on rfin, 4.1 fF on emit1, 2.9 fF on efoot, 3.8 fF on the
+tank, 0.4 fF on emit, 9.3 fF on efoot2 and 5.7 fF on rfout (run on commit
+b8f5ece, 2026-12-24). Those are judged by the sparam rows of
+``signoff/etavolt_lna.toml`` on the whole macro.
+
+Checks
+------
+
+``signoff/etavolt_lna.toml`` (kind analog) runs DRC, LVS against the four
+schematics, the LEF check, capacitance extraction, the rules bench on the
+whole macro, and two benches on the macro extracted whole: the function bench
+(gain at 28 GHz after the production trim, row ``function``) at tt, slow_hot
+and fast_cold, and the sparam bench (rows ``macro_s21``, ``macro_s11``,
+``macro_k`` and ``macro_delta`` with the limits of the specification's rows)
+at the four corners, whose Touchstone files ``make views`` hands over.
+Its benches simulate the joined netlist of ``make merged`` (next section).
+
+Joined fingers
+==============
+
+Magic writes each finger of a drawn MOS as a device of its own, 1,292 in the
+DAC and 264 in the bias core, and a transient paid for each at every step
+(failure note "Extracted trim DAC slowing every bench tenfold").
+``make merged`` extracts each drawn block that holds MOS with ``signoff
+extract`` and joins the fingers that stand in parallel with
+``python -m etavolt.merge_fingers`` into one device of the kit's subcircuit,
+w the sum and ng the count, as the schematic writes them; junction areas and
+perimeters add up on their own nets, and every other line, the wiring
+capacitors among them, is kept. The kit's model takes w as the whole width
+and draws the mismatch over the whole area, so the joined device keeps the
+current and its spread. ``signoff/etavolt.toml`` and
+``signoff/etavolt_lna.toml`` name the joined netlists in their ``extracted``
+keys; signoff requires such a netlist to match the schematic and to hold at least half of the capacitance of its own extraction.
+The tests are in ``tests/test_merge_fingers.py``.

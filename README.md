@@ -32,18 +32,21 @@ electrical characteristics over the corners and the main curves.
  * off chip in the testbench: inductors with Q = 10, pad and bump models, 50 ohm ports
 ```
 
-The circuit is in `design/`, one SPICE subcircuit a block. `lna_core` is
-drawn by `layout/lna_core.py` (see [the layout note](doc/layout.rst)), and every
-bench simulates its extracted netlist.
+The circuit is in `design/`, one SPICE subcircuit a block. Every block is
+drawn: `lna_core`, `bias_ptat` and `trim_dac` by `layout/lna_core.py`,
+`layout/bias_ptat.py` and `layout/trim_dac.py`, and the macro `etavolt_lna`
+by `layout/etavolt_lna.py`, which places the three and writes the macro's
+LEF abstract (see [the layout note](doc/layout.rst)). Every bench simulates
+the blocks' extracted netlists.
 
 | Block | Ports | Contents |
 |---|---|---|
 | `cb_stage` | rfin emit1 efoot tank iref vss | input DC block (0.22 pF), Q1 (8 units), R_E1 with C_F1, reference Qr1 (4 units, each with its own degeneration), R_B1 and C_B1 |
 | `ef_stage` | tank emit efoot2 rfout iref vdd vss | C_IN (0.15 pF), R_S (35 ohm), Q2 (2 units), R_O (7.3 ohm), emitter shunt C_E2 (0.12 pF), R_E2 with C_F2, reference Qr2, R_B2 of 10 kohm, C_OUT (3.46 pF) |
 | `lna_core` | rfin emit1 efoot tank emit efoot2 rfout iref_cb iref_ef vdd vss | the two RF stages, the drawn core |
-| `bias_ptat` | pbias vdd vss | delta-VBE core of 16 + 16 npn13G2, PMOS mirror, start-up |
-| `trim_dac` | pbias trim3 trim2 trim1 trim0 iref_cb iref_ef vdd vss | base current of 30 units plus binary cells 1, 2, 4, 8 for each reference |
-| `etavolt_lna` | rfin emit1 efoot tank emit efoot2 rfout trim3 trim2 trim1 trim0 vdd vss | top level |
+| `bias_ptat` | pbias vdd vss | delta-VBE core of 16 + 16 npn13G2 in a common-centroid array with dummies, the PTAT rppd as four matched segments, PMOS mirror interdigitated with dummies, start-up; drawn, 122.5 by 80.8 um |
+| `trim_dac` | pbias trim3 trim2 trim1 trim0 iref_cb iref_ef vdd vss | base current of 30 units plus binary cells 1, 2, 4, 8 for each reference, each output's cells one point-symmetric array of unit PMOS with dummies; drawn, 133.1 by 128.3 um |
+| `etavolt_lna` | rfin emit1 efoot tank emit efoot2 rfout trim3 trim2 trim1 trim0 vdd vss | top level: the three drawn blocks, their routes, TopMetal2 bump landings for rfin, rfout, vdd and vss, the inductor and trim pins at the edge; drawn, 285.62 by 278.76 um, with a LEF abstract |
 
 The pins `emit1`, `efoot`, `tank`, `emit` and `efoot2` take the off-chip
 inductors L_E1 (0.5 nH from emit1 to efoot), L_C1 (0.682 nH from VCC to tank)
@@ -163,10 +166,25 @@ and three planted faults: the trim DAC's cells in reverse bit order (caught by
 the trim row), R_S at ten times its value in the follower's schematic (caught
 by the model row, whose S21 drops by about 6 dB while the drawn core's does
 not move) and the controller taking the verdict as a level (caught by the
-logic row). `signoff/lna_core.toml` checks the drawn core
-(DRC, LVS, extraction, its own rows and a planted layout fault). Only a last
-line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that
-failed is on the pending list.
+logic row). Each drawn block has a configuration of its own, with DRC, LVS,
+capacitance extraction and rows of the project's own on that block alone:
+`signoff/lna_core.toml` (the core, with a planted layout fault),
+`signoff/bias_ptat.toml` (the PTAT core's current against its law after a
+supply ramp), `signoff/trim_dac.toml` (both outputs' steps over the 16 codes,
+with the reversed-bit fault) and `signoff/etavolt_lna.toml` (the whole macro:
+DRC, LVS against the four schematics, the LEF check, and the function and
+sparam benches on the macro extracted whole). Each measures the kit's LU.b
+and wide-metal spacing rules with `layout/rules.py`. Only a last line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed is on
+the pending list.
+
+The extraction of a drawn MOS holds each finger as a device of its own (1,556
+in the macro), which made each transient about ten times slower. `make merged`
+extracts the blocks that hold MOS with `signoff extract` and joins the
+fingers that stand in parallel into the multi-finger devices of the schematic
+(`python -m etavolt.merge_fingers`, into `build/merged/`), and the
+configurations simulate those netlists through their `extracted` keys; the
+layout note gives the detail.
 
 ## Running it
 
@@ -176,8 +194,10 @@ the IHP SG13G2 PDK in `$PDK_ROOT`, Magic, Netgen, KLayout with its Python
 module, Python 3 with venv, and `signoff`. Set
 `PYTHON_EXE` to a Python that has the klayout module if `python3` does not.
 The first `make` builds a Python environment in `build/venv` with
-scikit-rf, NumPy and pytest, and `make layout` draws the core into
-`build/layout/lna_core.gds`.
+scikit-rf, NumPy and pytest, `make layout` draws the four layouts into
+`build/layout/` (with the macro's LEF), and `make merged` extracts them and
+joins their MOS fingers for the benches; every target that simulates makes
+both first.
 
 To run the whole LNA at the typical corner and print its results:
 
@@ -199,7 +219,9 @@ Longer runs stay out of CI and are recorded in the design notes:
 |---|---|
 | `make trim300` | the trim bench with 300 mismatch samples at slow_cold and fast_cold, then the spread, codes, worst error and any sample where the controller's code differs from the search's ([trim range](doc/trim-range.rst)) |
 | `make crossings` | the short benches of every block at six crossings of process, supply, temperature and passives ([corner crossings](doc/crossings.rst)) |
-| `make layout-png` | the layout picture in `doc/` |
+| `make layout-png` | the layout pictures in `doc/` |
+| `make route-loads` | the macro and its three blocks extracted, and the top level's route capacitances for `bench/routes.sp` (`python -m etavolt.route_loads`) |
+| `make views` | what a chip team takes from the macro, in `build/views/` (next section) |
 | `make records` | the model bench at the four corners, then the model's compression curve, gain and NF from 20 to 40 GHz, and IC1 against temperature and code as CSV in `build/records/` |
 | `make datasheet` | the sparam, noise_sweep, startup and p1db benches at the four corners and `make records`, then the datasheet's plots in `doc/` (`make datasheet-plots` redraws them from the last runs) |
 | `make logic` | the trim controller's testbench on the RTL, or with `NETLIST=FILE` on a gate-level netlist |
@@ -207,6 +229,21 @@ Longer runs stay out of CI and are recorded in the design notes:
 | `make model-params` | the model's fit at tt, copied into `model/etavolt_lna_tt.svh` as its default parameters |
 | `make grid` | sparam and noise at the 27 points of process (ss with worst-case passives, tt, ff with best-case) by supply (1.08, 1.2, 1.32 V) by temperature (-20, 27, 85 C), then the record of every point against the architecture's targets ([PVT grid](doc/grid.rst)) |
 | `make noise-table CORNER=C` | the noise bench at one corner, then each instance's part of the noise figure (`python -m etavolt.noise_table`) |
+
+## Views for a chip team
+
+`make views` writes what a chip team takes from the macro into `build/views/`;
+none of it is committed. It draws and extracts the layouts first.
+
+| View | File in `build/views/` | Made by |
+|---|---|---|
+| Layout | `etavolt_lna.gds` | `make layout` (`layout/etavolt_lna.py` over the three blocks' GDS) |
+| Abstract | `etavolt_lna.lef` | `make layout` (`layout/lef.py`): CLASS BLOCK, 285.62 by 278.76 um, pins on their own metal, every other metal as an obstruction |
+| Schematic netlists | `spice/*.sp` | copies of `design/` |
+| Extracted netlist | `spice/etavolt_lna_extracted.spice` | `signoff extract` of the whole macro, capacitance only, each MOS finger a device |
+| Extracted netlist, fingers joined | `spice/etavolt_lna_extracted_joined.spice` | `make merged`, the netlist that the macro's benches simulate |
+| S-parameters | `sparam/etavolt_lna_CORNER.s2p` for tt, slow_cold, slow_hot and fast_cold | the sparam bench of `signoff/etavolt_lna.toml` on the whole macro extracted, at each corner after the production trim (`signoff sim -j 1`, its run folder and log in `build/views-runs/`) |
+| Real-number model | `model/etavolt_lna.sv`, `model/etavolt_lna_tt.svh` | copies of `model/` |
 
 ## Testbenches
 
@@ -228,7 +265,9 @@ Longer runs stay out of CI and are recorded in the design notes:
 | `bias_loop` | `python -m etavolt.bias_loop`: the PTAT core and its start-up loop opened at a gate, AC from 1 kHz to 10 GHz at codes 0000 and 1111 | margin_db, peak_phase_deg, startup_margin_db |
 | `supply_step` | power-up, then VDD stepped by 0.12 V in 1 ns and back, `python -m etavolt.supply_step` | settle_ns, rebound_pct |
 | `core_gain` | the extracted core alone with the bench inductors and fixed reference currents (in `signoff/lna_core.toml`) | peak_db, peak_ghz, gain_db |
-| `rules` | `layout/rules.py` on the drawn GDS, no corners (in `signoff/lna_core.toml`) | lub_max_um, m1_faults, mn_faults, tm2_faults |
+| `rules` | `layout/rules.py` on the drawn GDS, no corners (in each block's configuration and `signoff/etavolt_lna.toml`) | lub_max_um, m1_faults, mn_faults, tm2_faults |
+| `ptat_current` | the extracted PTAT core alone, started by a 10 us supply ramp, its current copied out and compared with VT ln 8 / R of a replica resistor chain (in `signoff/bias_ptat.toml`) | iout_ua, ilaw_ua, law_err_pct, drift_pct |
+| `dac` | the extracted trim DAC alone, pbias from a diode at the core's current, both outputs held at their node voltages in the macro, the 16 codes swept, `python -m etavolt.dac` (in `signoff/trim_dac.toml`) | step_error_lsb, cb_lsb_ua, ef_lsb_ua and each output's largest step error |
 | `parasitics` | `python -m etavolt.parasitics` on the extracted netlist, no corners (in `signoff/lna_core.toml`) | tank_ff, follower_base_ff, follower_output_ff, emit1_ff, rfin_ff, rfout_ff |
 
 Every bench that runs the search prints `code`, `ic1_ua` and `ic2_ua`. The
@@ -253,8 +292,8 @@ distance below unity instead (see the bias loop note).
 | `rtl/`, `tb/` | the trim controller and its Icarus testbench |
 | `model/` | the real-number model, its default parameters (written by `make model-params`) and its point driver |
 | `flow/` | the OpenROAD flow script, its configuration, constraints and hooks, and the layout picture script |
-| `etavolt/` | Python measurement code: S-parameters, noise figure, tone gain, compression, start-up, loop gain, supply step, trim and trim range, the model bench and records, the logic and flow benches, the datasheet's plots |
-| `layout/` | the core's KLayout script, the rules script, the picture script and the core's own bench |
+| `etavolt/` | Python measurement code: S-parameters, noise figure, tone gain, compression, start-up, loop gain, supply step, trim and trim range, the DAC's steps, the model bench and records, the logic and flow benches, the datasheet's plots; and the finger joining and route loads of the extracted netlists |
+| `layout/` | the KLayout scripts of the four drawings and their shared primitives (`draw.py`), the LEF writer, the rules script, the picture script and the core's own bench |
 | `tests/` | pytest tests, with the inputs that they use in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, the limits copy and the pending list |
 | `doc/` | the datasheet, design notes, the design review table, the layout pictures and plots, and notes on each design failure met |

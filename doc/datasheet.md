@@ -149,9 +149,44 @@ core's transient points:
 
 ![Compression](datasheet_compression.png)
 
-Layout of `lna_core`, 179.1 by 138.5 um, drawn by `layout/lna_core.py`:
+## Layout
+
+The macro `etavolt_lna` is 285.62 by 278.76 um (79,619 um2), drawn by
+`layout/etavolt_lna.py` from its three blocks and handed over as GDS with a
+LEF abstract (`make layout`, `make views`). Its origin is the lower left
+corner. The RF and supply pins are TopMetal2 bump landings of 30 by 30 um;
+the inductor pins are 2 um lines at the edge, and the trim pins the trim
+DAC's Metal2 pins on the bottom edge. Every other piece of metal, Metal1 to
+TopMetal2, is an obstruction in the abstract.
+
+| Pin | Layer | Box, x1, y1 to x2, y2 (um) | Edge |
+|---|---|---|---|
+| rfin | TopMetal2 | 19.82, 204.91 to 49.82, 234.91 | bump landing, left half |
+| rfout | TopMetal2 | 197.10, 239.16 to 227.10, 269.16 | bump landing, right |
+| vdd | TopMetal2 | 144.50, 189.83 to 174.50, 219.83 | bump landing, middle |
+| vss | TopMetal2 | 197.10, 140.28 to 227.10, 170.28 | bump landing, right |
+| emit1 | Metal4 | 0, 214.01 to 2, 215.01 | left |
+| efoot | TopMetal2 | 0, 189.20 to 2, 191.20 | left |
+| tank | TopMetal2 | 108.56, 276.76 to 110.56, 278.76 | top |
+| emit | TopMetal2 | 187.94, 276.76 to 189.94, 278.76 | top |
+| efoot2 | TopMetal2 | 283.62, 173.89 to 285.62, 175.89 | right |
+| trim3, trim2, trim1, trim0 | Metal2 | 1.2 by 1 um at x 143.82, 134.82, 125.82, 116.82 | bottom |
+
+The top level adds wiring on the RF pins that the core's own figures above do
+not hold: 6.4 fF on rfin, 3.8 fF on the tank and 5.7 fF on rfout, among
+others (the layout note). The macro's own S-parameter rows judge it whole.
+
+![etavolt_lna layout](etavolt_lna_layout.png)
+
+The blocks, each drawn by its own script in `layout/`: `lna_core`, 179.1 by
+138.5 um (top of the macro); `trim_dac`, 133.1 by 128.3 um (bottom left,
+mirrored); `bias_ptat`, 122.5 by 80.8 um (bottom right, mirrored).
 
 ![lna_core layout](lna_core_layout.png)
+
+![trim_dac layout](trim_dac_layout.png)
+
+![bias_ptat layout](bias_ptat_layout.png)
 
 Layout of the routed trim controller, from `make flow-png`:
 
