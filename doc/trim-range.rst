@@ -323,7 +323,7 @@ so each seed draws a different sample than in run B.
      - 0001 (1), 0010 (35), 0011 (130), 0100 (106), 0101 (26), 0110 (2)
 
 Run D is ``make trim300 TRIM_JOBS=7`` on 2026-12-24, on the design as
-committed with this note: the drawn ``lna_core`` extracted with capacitance
+committed with this note on commit b8aef99: the drawn ``lna_core`` extracted with capacitance
 only, the bias blocks as schematic, and the trim controller's RTL setting the
 code through d_cosim in every sample. Each sample also runs the RF benches'
 search, and the controller's code equals the search's in all 600 samples.
@@ -365,6 +365,77 @@ and differs at slow_cold, where run C's seeds drew on an earlier layout.
        1101 (1)
      - 0001 (1), 0010 (35), 0011 (130), 0100 (106), 0101 (26), 0110 (2)
 
+Run E is ``make trim300 TRIM_JOBS=6`` on 2026-12-24 on commit b8f5ece, the
+first with every block drawn: ``lna_core``, ``bias_ptat`` and ``trim_dac``
+extracted with capacitance only, the MOS fingers of the bias blocks joined by
+``make merged`` (layout note, "Joined fingers"), the top level's route loads
+from ``bench/routes.sp``, and the controller's RTL setting the code in every
+sample. Against run D (the same core, the bias blocks as schematic with
+estimated wire loads), the spread before trim is wider by about 0.3 points of
+sigma at both corners, and its range by about 2 points at slow_cold. The
+extraction orders its devices differently, so each seed draws another sample
+than in run D, and the drawing splits the PTAT resistor into four segments,
+each with its own draw (the split keeps the resistor's sigma). The trim still
+takes every sample to within 2%, and no sample reaches 0000 or 1111.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run D, slow_cold
+     - Run E, slow_cold
+     - Run D, fast_cold
+     - Run E, fast_cold
+   * - IC1 before trim, least and greatest
+     - -16.77% to -0.83%
+     - -17.20% to +1.69%
+     - +2.94% to +22.38%
+     - +0.62% to +23.37%
+   * - IC1 before trim, mean and sigma
+     - -7.94%, 2.64%
+     - -7.52%, 2.92%
+     - +13.71%, 3.22%
+     - +12.26%, 3.52%
+   * - IC1 after trim, least and greatest
+     - -1.19% to +1.93%
+     - -1.54% to +1.92%
+     - -1.95% to +1.93%
+     - -1.98% to +1.94%
+   * - Worst error after trim (sample)
+     - +1.93% (145)
+     - +1.92% (226)
+     - -1.95% (53)
+     - -1.98% (232)
+   * - Samples beyond 2%, beyond 5%
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - Samples at 0000 or 1111
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Samples whose controller code differs from the search's
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Codes reached (samples)
+     - 0111 (1), 1000 (31), 1001 (92), 1010 (121), 1011 (48), 1100 (6),
+       1101 (1)
+     - 0111 (6), 1000 (37), 1001 (109), 1010 (98), 1011 (41), 1100 (8),
+       1101 (1)
+     - 0001 (1), 0010 (35), 0011 (130), 0100 (106), 0101 (26), 0110 (2)
+     - 0001 (3), 0010 (20), 0011 (84), 0100 (134), 0101 (50), 0110 (8),
+       0111 (1)
+
+The widest code range of run E is 0111 to 1101 at slow_cold and 0001 to 0111
+at fast_cold, so two codes remain at the top and one at the bottom. Run E
+took about 6 minutes a corner on six cores; before the fingers were joined,
+the same run ran about 3 samples a minute and was stopped (failure note
+"Extracted trim DAC slowing every bench tenfold").
+
 Note that ``signoff sim --corner`` also judges the bench's power row at the
 corner's own supply. The specification holds power at typical only, and in
 run C it read 7.73 mW at fast_cold (1.32 V), so the make target takes its
@@ -399,4 +470,5 @@ bias blocks as schematic), ``signoff sim -j 2 signoff/etavolt.toml trim
      - 1.87%
 
 The same run's nominal part at tt trimmed to code 0110 with IC1 at 513.5 uA
-(-1.24%) and a power of 6.14 mW.
+(-1.24%) and a power of 6.14 mW. With every block drawn and extracted, the
+trim rows of CI are given in the README's results table and its run.
