@@ -167,7 +167,9 @@ from the kit's deck:
 
 It fails when the file cannot be read, a layer is missing, no N+ area or no
 wide line of a group is found, or the extracted netlist holds a different
-number of npn13G2 than the drawing. Its tests in ``tests/test_layout_rules.py``
+number of npn13G2 emitters (Nx counted) or MOS fingers (ng counted) than the
+drawing. A metal named with ``--without`` must be absent, and its spacing
+group then counts no faults. Its tests in ``tests/test_layout_rules.py``
 build small layouts with known answers at run time and need ``PYTHON_EXE``,
 like the script.
 
@@ -419,6 +421,41 @@ core's IC1 spread before trim, which the trim removes and the trim rows judge
 over samples; ``ptat_law`` is a check that the drawn core starts and follows
 its law, not a bound on the untrimmed current.
 
+Results
+-------
+
+``signoff run -j 1 signoff/bias_ptat.toml`` after ``make layout`` on
+2026-12-24 on commit bfed395 ended SIGNOFF PASS: DRC clean, LVS 43 devices
+and 3 ports matched, 619.8 fF of extracted wiring, and the rows below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - ``ptat_law``, core current against VT ln 8 / R (%)
+     - within 5
+     - 2.78 (73.54 uA against 71.55 uA)
+     - 0.55 (55.78 uA against 55.47 uA)
+     - 4.84 (98.00 uA against 93.47 uA)
+   * - ``latch_up_tie``, LU.b distance (um)
+     - at most 20
+     - 3.38
+     -
+     -
+   * - ``metal1_wide_space``, ``metal2_5_wide_space``,
+       ``topmetal2_wide_space`` (faults)
+     - 0
+     - 0, 0, 0
+     -
+     -
+
+The current changed by under 2e-5% between 30 and 40 us after the ramp at
+every corner (``drift_pct``), so the core had started and settled.
+
 Trim DAC
 ========
 
@@ -473,6 +510,34 @@ wires the iref_cb binary cells to the gate nets in reverse order in the
 schematic and the drawing alike, so LVS still matches, and this row must
 catch it (it is also listed in ``signoff/etavolt.toml``, where the trim row
 must catch it).
+
+Results
+-------
+
+``signoff run -j 1 signoff/trim_dac.toml`` after ``make layout`` on
+2026-12-24 on commit bfed395 ended SIGNOFF PASS: DRC clean, LVS 38 devices
+and 9 ports matched, 1,346 fF of extracted wiring, the rows below, and the
+planted fault caught (14.0 LSB of step error at every sample).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure over tt, slow_cold and fast_cold, 5 samples each
+   * - ``dac_steps``, largest step error of either output (LSB)
+     - at most 0.5
+     - 0.030 to 0.090 (iref_cb 0.022 to 0.079, iref_ef 0.006 to 0.090),
+       no falling step
+   * - LSB of iref_cb, iref_ef (uA)
+     - printed
+     - 2.06 to 2.85, 5.03 to 7.97
+   * - ``latch_up_tie``, LU.b distance (um)
+     - at most 20
+     - 4.11
+   * - the three wide-metal spacing rows (faults)
+     - 0
+     - 0, 0, 0
 
 Macro
 =====

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import draw
 from draw import (BASE_HALF, COLLECTOR_HALF, CUTS, box, cuts, fail, gate_bar, label, mos_at, place, require, resistor,
-                  snap, stack, tie, via_column, well, well_tie)
+                  ntap, snap, stack, tie, via_column, well)
 
 SCHEMATIC_FILE = Path("design/bias_ptat.sp")
 
@@ -221,6 +221,17 @@ for k in range(1, SEGMENTS):
     label("Metal1", f"ptat{k}", (joint[0] + joint[2]) / 2, (joint[1] + joint[3]) / 2)
 require(emitter_drop[3] < channel + 6.3, "the resistor segments run into the PMOS array")
 
+def source_and_drains(strips, y):
+    """Drop a PMOS row's even strips (sources) to the vdd rail, and give each odd strip (a drain) a pad for Via1."""
+    for k, strip in enumerate(strips):
+        if k % 2 == 0:
+            box("Metal1", strip[0], y + MOS_RAIL[1], strip[2], strip[1] + 0.1)
+        else:
+            middle = (strip[0] + strip[2]) / 2
+            box("Metal1", middle - 0.17, y + DRAIN_PAD[0], middle + 0.17, y + DRAIN_PAD[1])
+            cuts(*CUTS["Metal1"], middle - 0.17, y + DRAIN_PAD[0], middle + 0.17, y + DRAIN_PAD[1])
+
+
 # PMOS array: rows of units between dummy columns, diode and base units in a checkerboard
 mos_y0 = channel + 8.0
 mos_ys = [mos_y0 + k * MOS_ROW_PITCH for k in range(MOS_ROWS)]
@@ -232,15 +243,11 @@ for row, y in enumerate(mos_ys):
         active, strips, gates = mos_at("pmos", UNIT_WIDTH, MIRROR_LENGTH, UNIT_FINGERS, x, y)
         bar = gate_bar(gates)
         dummy = column in (0, MOS_COLUMNS + 1)
-        for k, strip in enumerate(strips):
-            if dummy:
+        if dummy:
+            for strip in strips:
                 box("Metal1", strip[0], y + MOS_RAIL[1], strip[2], bar[3])
-            elif k % 2 == 0:
-                box("Metal1", strip[0], y + MOS_RAIL[1], strip[2], strip[1] + 0.1)
-            else:
-                middle = (strip[0] + strip[2]) / 2
-                box("Metal1", middle - 0.17, y + DRAIN_PAD[0], middle + 0.17, y + DRAIN_PAD[1])
-                cuts(*CUTS["Metal1"], middle - 0.17, y + DRAIN_PAD[0], middle + 0.17, y + DRAIN_PAD[1])
+        else:
+            source_and_drains(strips, y)
         if dummy:
             box("Metal1", strips[0][0], bar[1], strips[-1][2], bar[3])
             continue
@@ -267,19 +274,13 @@ for row, y in enumerate(mos_ys):
 
     # Lay the n-well tie rail under the row
     right = (mos_right if row == 0 else last_unit) + 0.6
-    well_tie(mos_x0 - 0.6, y + MOS_RAIL[0], right, y + MOS_RAIL[1])
+    ntap(mos_x0 - 0.6, y + MOS_RAIL[0], right, y + MOS_RAIL[1], well_margin=0.3)
 
 # Draw the sense PMOS and the inverter PMOS at the right of the first row
 y = mos_ys[0]
 active, strips, gates = mos_at("pmos", SENSE[0], SENSE[1], int(SENSE[2]), sense_x, y)
 bar = gate_bar(gates)
-for k, strip in enumerate(strips):
-    if k % 2 == 0:
-        box("Metal1", strip[0], y + MOS_RAIL[1], strip[2], strip[1] + 0.1)
-    else:
-        middle = (strip[0] + strip[2]) / 2
-        box("Metal1", middle - 0.17, y + DRAIN_PAD[0], middle + 0.17, y + DRAIN_PAD[1])
-        cuts(*CUTS["Metal1"], middle - 0.17, y + DRAIN_PAD[0], middle + 0.17, y + DRAIN_PAD[1])
+source_and_drains(strips, y)
 drains = [(s[0] + s[2]) / 2 for k, s in enumerate(strips) if k % 2]
 sense_plate = (drains[0] - 0.3, y + DRAIN_PAD[0], drains[-1] + 0.3, y + DRAIN_PAD[1])
 box("Metal2", *sense_plate)
@@ -350,7 +351,7 @@ well_left = (mos_x0 - 2.1, mos_x0 - 0.9)
 well_right = (mos_right + 0.9, mos_right + 2.1)
 rail_top = (top_row + 5.0, top_row + 5.0 + RAIL)
 for x1, x2 in (well_left, well_right):
-    well_tie(x1, mos_y0 + MOS_RAIL[0], x2, rail_top[0] + 1.0)
+    ntap(x1, mos_y0 + MOS_RAIL[0], x2, rail_top[0] + 1.0, well_margin=0.3)
 for y in mos_ys:
     box("Metal1", well_left[0], y + MOS_RAIL[0], mos_x0 - 0.3, y + MOS_RAIL[1])
     box("Metal1", mos_x0 + MOS_COLUMNS * unit_pitch + unit_active, y + MOS_RAIL[0], well_right[1], y + MOS_RAIL[1])
@@ -369,7 +370,7 @@ tie(left, bottom_rail[0], right, bottom_rail[1])
 stack("Metal1", "Metal5", left, bottom_rail[0], right, bottom_rail[1])
 for x1, x2 in (RING_LEFT, RING_RIGHT):
     box("Metal1", x1, bottom_rail[0], x2, row_ys[0] + ROW_TIE[1])
-well_tie(left, rail_top[0], right, rail_top[1])
+ntap(left, rail_top[0], right, rail_top[1], well_margin=0.3)
 stack("Metal1", "Metal5", left, rail_top[0], right, rail_top[1])
 pin = (PBIAS_X - 0.5, channel + 2.5, right, channel + 5.0)
 box("Metal4", *pin)

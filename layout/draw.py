@@ -133,18 +133,20 @@ def schematic_sizes(schematics, drawn):
     return sizes
 
 
-def start(name):
-    """Open a new layout with one top cell and the kit's npn13G2 cell loaded."""
+def start(name, kit_npn=True):
+    """Open a new layout with one top cell, and the kit's npn13G2 cell loaded unless kit_npn is False."""
     global layout, top, index, npn
     layout = pya.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
     top = layout.create_cell(name)
     index = {layer: layout.layer(*pair) for layer, pair in LAYERS.items()}
-    library = pya.Layout()
-    library.read(str(PRIMITIVES))
-    npn = layout.create_cell("npn13G2")
-    npn.copy_tree(library.cell("npn13G2"))
+    npn = None
+    if kit_npn:
+        library = pya.Layout()
+        library.read(str(PRIMITIVES))
+        npn = layout.create_cell("npn13G2")
+        npn.copy_tree(library.cell("npn13G2"))
     return layout, top
 
 
@@ -196,30 +198,29 @@ def via_column(low, high, x, y):
         box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-def tie(x1, y1, x2, y2):
-    """Substrate tie strip, 0.78 um of p+ active under a Metal1 rail."""
+def strip_active(x1, y1, x2, y2):
+    """The 0.78 um active strip along the long side of a tie's Metal1 rail, 0.3 um in from its ends."""
     if x2 - x1 > y2 - y1:
         middle = (y1 + y2) / 2
-        active = (x1 + 0.3, middle - 0.39, x2 - 0.3, middle + 0.39)
-    else:
-        middle = (x1 + x2) / 2
-        active = (middle - 0.39, y1 + 0.3, middle + 0.39, y2 - 0.3)
+        return (x1 + 0.3, middle - 0.39, x2 - 0.3, middle + 0.39)
+    middle = (x1 + x2) / 2
+    return (middle - 0.39, y1 + 0.3, middle + 0.39, y2 - 0.3)
+
+
+def tie(x1, y1, x2, y2):
+    """Substrate tie strip, 0.78 um of p+ active under a Metal1 rail."""
+    active = strip_active(x1, y1, x2, y2)
     box("Activ", *active)
     box("pSD", active[0] - 0.03, active[1] - 0.03, active[2] + 0.03, active[3] + 0.03)
     cuts("Cont", 0.16, 0.2, 0.14, *active)
     box("Metal1", x1, y1, x2, y2)
 
 
-def ntap(x1, y1, x2, y2):
-    """N-well tie strip, 0.78 um of n+ active under a Metal1 rail, in n-well 0.31 um beyond the active."""
-    if x2 - x1 > y2 - y1:
-        middle = (y1 + y2) / 2
-        active = (x1 + 0.3, middle - 0.39, x2 - 0.3, middle + 0.39)
-    else:
-        middle = (x1 + x2) / 2
-        active = (middle - 0.39, y1 + 0.3, middle + 0.39, y2 - 0.3)
+def ntap(x1, y1, x2, y2, well_margin=0.31):
+    """N-well tie strip, 0.78 um of n+ active under a Metal1 rail, in n-well well_margin beyond the active."""
+    active = strip_active(x1, y1, x2, y2)
     box("Activ", *active)
-    box("NWell", active[0] - 0.31, active[1] - 0.31, active[2] + 0.31, active[3] + 0.31)
+    box("NWell", active[0] - well_margin, active[1] - well_margin, active[2] + well_margin, active[3] + well_margin)
     cuts("Cont", 0.16, 0.2, 0.14, *active)
     box("Metal1", x1, y1, x2, y2)
 
@@ -346,20 +347,6 @@ def gate_bar(gates, height=0.48):
     return bar
 
 
-def well_tie(x1, y1, x2, y2):
-    """N-well tie strip, 0.78 um of n+ active in its own n-well under a Metal1 rail."""
-    if x2 - x1 > y2 - y1:
-        middle = (y1 + y2) / 2
-        active = (x1 + 0.3, middle - 0.39, x2 - 0.3, middle + 0.39)
-    else:
-        middle = (x1 + x2) / 2
-        active = (middle - 0.39, y1 + 0.3, middle + 0.39, y2 - 0.3)
-    box("Activ", *active)
-    well(active[0] - 0.3, active[1] - 0.3, active[2] + 0.3, active[3] + 0.3)
-    cuts("Cont", 0.16, 0.2, 0.14, *active)
-    box("Metal1", x1, y1, x2, y2)
-
-
 def well(x1, y1, x2, y2):
     x1, x2 = sorted((x1, x2))
     y1, y2 = sorted((y1, y2))
@@ -372,18 +359,6 @@ VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 MIM = (36, 0)
 # Metal pin purpose, on which the blocks' labels stand
 PIN_PURPOSE = 25
-
-
-def start_top(name):
-    """Open a new layout with one top cell and no kit cells, for a level that places drawn blocks."""
-    global layout, top, index, npn
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
-    top = layout.create_cell(name)
-    index = {layer: layout.layer(*pair) for layer, pair in LAYERS.items()}
-    npn = None
-    return layout, top
 
 
 def read_block(path, name):

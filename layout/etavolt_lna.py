@@ -141,7 +141,7 @@ def clear(metal, area, net, blocks):
         fail(f"the {metal} route at {tuple(round(value, 3) for value in area)} runs into another net's metal")
 
 
-layout, top = draw.start_top("etavolt_lna")
+layout, top = draw.start("etavolt_lna", kit_npn=False)
 schematic_ports = ports_of(SCHEMATIC, "etavolt_lna")
 require(set(schematic_ports) == set(PORTS), f"{SCHEMATIC} has the ports {' '.join(schematic_ports)}")
 

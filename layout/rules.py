@@ -162,9 +162,12 @@ def same_drawing(layout, cell, regions, netlist):
             drawn += int(multiplier.group(1))
     progress(f"npn13G2: {drawn} drawn, {extracted} in {netlist}")
 
-    # Count each gate over active as one finger, as the extraction writes them.
+    # Count each gate over active as one finger: Magic writes a device a finger, and a joined netlist gives ng.
     fingers = (regions["GatPoly"] & regions["Activ"]).count()
-    transistors = len(re.findall(r"^x\S*\s.*\bsg13_(?:lv|hv)_[np]mos\b", text, re.IGNORECASE | re.MULTILINE))
+    transistors = 0
+    for line in re.findall(r"^x\S*\s.*\bsg13_(?:lv|hv)_[np]mos\b.*$", text, re.IGNORECASE | re.MULTILINE):
+        count = re.search(r"\bng=(\d+)\b", line, re.IGNORECASE)
+        transistors += int(count.group(1)) if count else 1
     progress(f"MOS: {fingers} fingers drawn, {transistors} in {netlist}")
     if drawn + fingers == 0:
         raise Failure("the drawing places no npn13G2 and no MOS")

@@ -101,6 +101,12 @@ def test_drawn_mos_fingers_must_match_the_extracted_netlist(layouts, tmp_path):
     netlist = tmp_path / "trim_dac.spice"
     netlist.write_text(".subckt trim_dac a b\nX0 a b a 0 sg13_lv_nmos w=2u l=0.13u\nX1 a b a 0 sg13_lv_nmos w=2u l=0.13u\n.ends\n")
     assert measure(layouts / "two_gates.gds", "--netlist", netlist)["m1_faults"] == 0
+    # a joined netlist gives the two fingers as one device with ng=2
+    netlist.write_text(".subckt trim_dac a b\nX0 a b a 0 sg13_lv_nmos w=4u l=0.13u ng=2\n.ends\n")
+    assert measure(layouts / "two_gates.gds", "--netlist", netlist)["m1_faults"] == 0
+    netlist.write_text(".subckt trim_dac a b\nX0 a b a 0 sg13_lv_nmos w=6u l=0.13u ng=3\n.ends\n")
+    result = rules(layouts / "two_gates.gds", "--netlist", netlist)
+    assert result.returncode == 1 and "has 2 MOS fingers" in result.stderr and "holds 3" in result.stderr
     netlist.write_text(".subckt trim_dac a b\nX0 a b a 0 sg13_lv_nmos w=2u l=0.13u\n.ends\n")
     result = rules(layouts / "two_gates.gds", "--netlist", netlist)
     assert result.returncode == 1 and "has 2 MOS fingers" in result.stderr
