@@ -655,6 +655,86 @@ and fast_cold, and the sparam bench (rows ``macro_s21``, ``macro_s11``,
 at the four corners, whose Touchstone files ``make views`` hands over.
 Its benches simulate the joined netlist of ``make merged`` (next section).
 
+Results
+-------
+
+``signoff run -j 4 signoff/etavolt_lna.toml`` after ``make merged`` on
+2026-12-24 on commit a8cde18 ended SIGNOFF PASS: DRC clean, LVS 119 devices
+and 13 ports matched against the four schematics, the LEF check (285.62 by
+278.76 um, 13 pins, no piece of metal under neither a pin nor an
+obstruction), 2,267 fF of extracted wiring, and the rows below, each on the
+macro extracted whole after the production trim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - ``function``, transient gain at 28 GHz (dB)
+     - at least 10
+     - 16.10
+     -
+     - 13.93
+     - 15.92
+   * - ``macro_s21``, least from 26 to 30 GHz (dB)
+     - at least 10
+     - 11.69
+     - 11.60
+     - 11.33
+     - 11.20
+   * - ``macro_s11``, greatest from 26 to 30 GHz (dB)
+     - at most -8
+     - -12.04
+     - -14.09
+     - -13.81
+     - -10.44
+   * - ``macro_k``, least from 1 to 60 GHz
+     - at least 1
+     - 4.00
+     - 5.54
+     - 5.44
+     - 3.21
+   * - ``macro_delta``, greatest from 1 to 60 GHz
+     - at most 1
+     - 0.855
+     - 0.833
+     - 0.833
+     - 0.876
+   * - S22, greatest from 26 to 30 GHz (dB), printed
+     -
+     - -5.77
+     - -7.83
+     - -7.89
+     - -4.50
+   * - ``latch_up_tie`` (um) and the three spacing rows (faults)
+     - at most 20, 0
+     - 10.91; 0, 0, 0
+     -
+     -
+     -
+
+Against the core with the bench's pads alone (README's results), the macro
+loses 0.25 dB of gain at 28 GHz at tt and 0.5 dB of S21 at tt, and gains
+1.0 dB of S21 at slow_hot, where the band's binding edge is 30 GHz. The
+difference is the wiring that the top level adds on the RF pins (Route
+loads above); which of those loads moves which band edge was not run. The
+locked rows of ``signoff/etavolt.toml`` judge the core with the bench's pads,
+as the architecture's Layout section lays out, so the macro's own rows stand
+beside them.
+
+Not checked on the new drawings
+-------------------------------
+
+As for the core: the kit's density and antenna rules are not run, and the
+extraction holds no wire resistance. The current density of the supply
+routes of the macro (vdd's 4 um TopMetal2 line and the leaves' Metal5 rails,
+about 5 mA in all) has not been checked against the kit's limits. The LEF's
+obstructions are the drawn metal itself, 5,214 rectangles, not simplified.
+
 Joined fingers
 ==============
 

@@ -57,51 +57,60 @@ code step moves IC1 by about 3.4%. IC2 is about 3.5 mA at tt.
 
 ## Results
 
-Every RF figure below comes from the extracted `lna_core` (capacitance only)
-with the bias blocks as schematic, the testbench's inductors, pads and bumps.
-The bias figures come from the same netlists. Every figure was printed by
-`signoff run -j 8 signoff/etavolt.toml` on 2026-12-24 on commit c64a2a0, whose
-circuit is the one committed with this table (later commits changed the
-pending list, the planted R_S fault and documents only). `signoff run` in
-`.ci/run` judges the same benches. The RF and function benches run the
-production trim search at 27 C and 1.2 V first and then the corner. The trim
-rows are 20 mismatch samples at 27 C and 1.2 V on each process corner, and the
-mismatch rows on S21 and NF are 5 samples each; the range of the samples is
-given. In the trim bench the controller's RTL sets the code through ngspice's
-d_cosim.
+Every figure below comes from the drawn blocks' extractions (capacitance
+only): `lna_core`, and `bias_ptat` and `trim_dac` with their MOS fingers
+joined by `make merged`, with the top level's route loads, the testbench's
+inductors, pads and bumps. Every figure was printed by `signoff run -j 6
+signoff/etavolt.toml` on 2026-12-24 on commit ee14e3d, which ended SIGNOFF
+PASS (later commits changed layout scripts without changing their GDS, the
+rules script and documents only). `signoff run` in `.ci/run` judges the same
+benches. The RF and function benches run the production trim search at 27 C
+and 1.2 V first and then the corner. The trim rows are 20 mismatch samples at
+27 C and 1.2 V on each process corner, and the mismatch rows on S21 and NF
+are 5 samples each; the range of the samples is given. In the trim bench the
+controller's RTL sets the code through ngspice's d_cosim.
+
+Against the last run with the bias blocks as schematic (commit c64a2a0),
+every row keeps its verdict. S21 at slow_hot reads 10.38 dB against 10.45 dB,
+NF at slow_hot 4.83 dB against 4.79 dB, and S11 at fast_cold -10.91 dB
+against -11.18 dB; the 5-sample rows improved (S21 10.36 dB least against
+10.12 dB, NF 4.84 dB greatest against 4.90 dB). The spread of IC1 before trim
+is wider, most at tt (-6.6 to 11.8% against -3.1 to 4.9% over 20 samples),
+and the trim still brings every sample within 1.9% (see the trim range note,
+run E, for 300 samples a corner).
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | Bench |
 |---|---|---|---|---|---|---|
-| Transient gain at 28 GHz (dB) | at least 10 | 16.36 | 14.85 | 13.46 | 15.99 | function |
-| S21, least from 26 to 30 GHz (dB) | at least 10 | 12.16 | 12.04 | 10.45 | 11.22 | sparam |
-| S21 over 5 mismatch samples (dB), own row | at least 10 | | | 10.14 to 11.08 | 10.12 to 11.41 | sparam |
-| S11, greatest from 26 to 30 GHz (dB) | at most -8 | -12.54 | -14.21 | -14.26 | -11.18 | sparam |
-| Noise figure at 28 GHz (dB), from .noise | at most 5.0 | 3.93 | 3.79 | 4.79 | 3.20 | noise |
-| NF over 5 mismatch samples (dB), own row | at most 5.0 | | | 4.81 to 4.90 | | noise |
-| Rollett K, least from 1 to 60 GHz | above 1 | 4.17 | 5.94 | 5.91 | 3.11 | sparam |
-| \|delta\|, greatest from 1 to 60 GHz | below 1 | 0.855 | 0.833 | 0.833 | 0.876 | sparam |
-| S22, greatest from 26 to 30 GHz (dB), stretch | at most -8 | **-5.49** | **-7.41** | **-7.46** | **-4.29** | sparam |
+| Transient gain at 28 GHz (dB) | at least 10 | 16.35 | 14.74 | 13.39 | 16.08 | function |
+| S21, least from 26 to 30 GHz (dB) | at least 10 | 12.17 | 11.92 | 10.38 | 11.32 | sparam |
+| S21 over 5 mismatch samples (dB), own row | at least 10 | | | 10.36 to 11.07 | 10.75 to 11.50 | sparam |
+| S11, greatest from 26 to 30 GHz (dB) | at most -8 | -12.55 | -14.70 | -14.58 | -10.91 | sparam |
+| Noise figure at 28 GHz (dB), from .noise | at most 5.0 | 3.93 | 3.83 | 4.83 | 3.17 | noise |
+| NF over 5 mismatch samples (dB), own row | at most 5.0 | | | 4.80 to 4.84 | | noise |
+| Rollett K, least from 1 to 60 GHz | above 1 | 4.14 | 6.00 | 5.95 | 3.08 | sparam |
+| \|delta\|, greatest from 1 to 60 GHz | below 1 | 0.855 | 0.833 | 0.832 | 0.876 | sparam |
+| S22, greatest from 26 to 30 GHz (dB), stretch | at most -8 | **-5.47** | **-7.42** | **-7.47** | **-4.26** | sparam |
 | Input 1 dB compression (dBm), stretch | at least -20 | **-20.80** | | | | p1db |
-| IC1 error after trim (%) | at most 5 | 0.10 to 1.88 | 0.14 to 1.36 | | 0.06 to 1.92 | trim |
-| IC1 error before trim (%), printed | | -3.1 to 4.9 | -12.7 to -5.4 | | 8.0 to 16.8 | trim |
+| IC1 error after trim (%) | at most 5 | 0.00 to 1.64 | 0.08 to 1.89 | | 0.01 to 1.89 | trim |
+| IC1 error before trim (%), printed | | -6.6 to 11.8 | -15.2 to 1.7 | | 3.1 to 23.4 | trim |
 | Controller's code less the RF benches' search code, own row | 0 | 0 | 0 | | 0 | trim |
 | Power after trim (mW) | at most 7.2 | 5.47 | | | | trim |
-| Model S21 error at 28 GHz (dB) | at most 1 | 0.07 | 0.09 | 0.06 | 0.06 | model |
-| Model S21 error at tt and 1.08 V, fitted at 1.2 V (dB), own row | at most 1 | 0.09 | | | | model_supply |
+| Model S21 error at 28 GHz (dB) | at most 1 | 0.10 | 0.09 | 0.06 | 0.06 | model |
+| Model S21 error at tt and 1.08 V, fitted at 1.2 V (dB), own row | at most 1 | 0.08 | | | | model_supply |
 | Model IE2 error at tt and 1.08 V, fitted at 1.2 V (%), own row | at most 5 | 0.86 | | | | model_supply |
-| Bias settling after the supply ramp (us) | at most 2 | 0.10 | 0.40 | 0.20 | 0.15 | startup |
-| IC1 at the end of the start-up run (uA) | at least 300 | 549 | 396 | 583 | 522 | startup |
+| Bias settling after the supply ramp (us) | at most 2 | 0.10 | 0.42 | 0.21 | 0.16 | startup |
+| IC1 at the end of the start-up run (uA) | at least 300 | 548 | 397 | 590 | 514 | startup |
 | IC1 ripple over the last us (%) | at most 1 | below 1e-4 | below 1e-4 | below 1e-4 | below 1e-4 | startup |
-| IC1 change, input open or grounded (%), own row | at most 1 | below 1e-3 | 6e-4 | below 1e-3 | below 1e-3 | input_dc |
+| IC1 change, input open or grounded (%), own row | at most 1 | below 1e-5 | below 1e-5 | below 1e-5 | below 1e-5 | input_dc |
 | PTAT loop gain below unity (dB), own row | at least 6 | 9.77 | 9.73 | 9.74 | 9.80 | bias_loop |
-| Start-up loop gain below unity (dB), own row | at least 6 | 97.8 | 97.4 | 97.2 | 98.4 | bias_loop |
-| IC1 settling after a 0.12 V VDD step (ns), own row | at most 1000 | 98 | 190 | 129 | 90 | supply_step |
-| IC1 swing back after the step (%), own row | at most 1 | 0.004 | 0.006 | 0.005 | 0.005 | supply_step |
-| Start-up circuit draw after start (uA), own row | at most 2 | 0.60 | 0.48 | 0.34 | 0.97 | bias_chain |
-| Release from the zero state (us), own row | at most 2 | 0.017 | 0.122 | 0.106 | 0.008 | bias_chain |
-| iref_cb cell headroom at code 1111 (V), own row | at least 0 | 0.209 | 0.084 | 0.102 | 0.317 | bias_chain |
-| iref_ef cell headroom at code 1000 (V), own row | at least 0 | 0.025 | -0.046 (printed) | -0.091 (printed) | 0.182 | bias_chain |
-| iref_ef cell headroom at code 1111 (V), printed | | -0.015 | -0.058 | -0.101 | 0.146 | bias_chain |
+| Start-up loop gain below unity (dB), own row | at least 6 | 99.1 | 98.7 | 98.3 | 99.9 | bias_loop |
+| IC1 settling after a 0.12 V VDD step (ns), own row | at most 1000 | 93 | 180 | 125 | 87 | supply_step |
+| IC1 swing back after the step (%), own row | at most 1 | 0.004 | 0.005 | 0.004 | 0.004 | supply_step |
+| Start-up circuit draw after start (uA), own row | at most 2 | 0.60 | 0.48 | 0.34 | 0.96 | bias_chain |
+| Release from the zero state (us), own row | at most 2 | 0.018 | 0.127 | 0.110 | 0.008 | bias_chain |
+| iref_cb cell headroom at code 1111 (V), own row | at least 0 | 0.209 | 0.083 | 0.100 | 0.319 | bias_chain |
+| iref_ef cell headroom at code 1000 (V), own row | at least 0 | 0.025 | -0.046 (printed) | -0.092 (printed) | 0.185 | bias_chain |
+| iref_ef cell headroom at code 1111 (V), printed | | -0.014 | -0.058 | -0.102 | 0.149 | bias_chain |
 | IC2 shift with a tenth of ind_q10's DC resistance (%), own row | within 10 | 1.96 | | | | inductor_dc |
 | Power with a tenth of ind_q10's DC resistance (mW), own row | at most 7.2 | 5.55 | | | | inductor_dc |
 
@@ -124,13 +133,19 @@ the follower at that current clips before the input stage. The iref_ef cells
 leave saturation at the 1.08 V corners, where no size saturates them (VBE of
 Q2 and the follower's drops alone exceed what the cells allow), so their rows
 there are printed only and IC2 sags to 2.2 to 2.6 mA. Power is bounded at
-typical only. The drawn core's own checks are in `signoff/lna_core.toml`,
-which `signoff run signoff/lna_core.toml` on 2026-12-24 on commit c64a2a0
-ended SIGNOFF PASS: DRC clean, LVS match, 239 fF of extracted wiring, of which
-9.8 fF sit on the tank, 7.5 fF behind C_IN and 24.7 fF on the follower's
-output node (own rows at most 10, 8 and 25 fF, from the parasitics bench), the
-kit's LU.b and wide-metal spacing rules measured by `layout/rules.py`, and a
-peak gain of 13.4 to 19.8 dB for the core alone at tt, slow_hot and fast_cold
+typical only. The drawn blocks' own checks each ended SIGNOFF PASS on
+2026-12-24: `signoff/lna_core.toml` (commit ee14e3d): DRC clean, LVS match,
+239 fF of extracted wiring, of which 9.8 fF sit on the tank, 7.5 fF behind
+C_IN and 24.7 fF on the follower's output node (own rows at most 10, 8 and
+25 fF, from the parasitics bench), the kit's LU.b and wide-metal spacing rules
+measured by `layout/rules.py`, and a peak gain of 13.4 to 19.8 dB for the core
+alone at tt, slow_hot and fast_cold; `signoff/bias_ptat.toml` and
+`signoff/trim_dac.toml` (commit bfed395): the PTAT core's current within
+0.55 to 4.84% of VT ln 8 / R without mismatch, and both DAC outputs' largest
+step error 0.09 LSB over 5 samples at three corners; and
+`signoff/etavolt_lna.toml` (commit a8cde18): the whole macro extracted gives
+13.93 to 16.10 dB of gain at 28 GHz and S21 of 11.20 to 11.69 dB from 26 to
+30 GHz over the corners, S11 at most -10.44 dB and K at least 3.21
 (see the layout note). The architecture's targets over the 27-point PVT grid
 are recorded in [the grid note](doc/grid.rst) by `make grid`. The points that
 miss a target are listed in `signoff/pending` under the project's own keys,
@@ -152,7 +167,7 @@ The design notes hold the detail and the runs behind each figure:
 [design review](doc/design_review.rst). Each design failure met is a short
 note in `doc/failures/`.
 
-![lna_core layout](doc/lna_core_layout.png)
+![etavolt_lna layout](doc/etavolt_lna_layout.png)
 
 ## Sign-off
 
