@@ -257,7 +257,7 @@ none of it is committed. It draws and extracts the layouts first.
 | Schematic netlists | `spice/*.sp` | copies of `design/` |
 | Extracted netlist | `spice/etavolt_lna_extracted.spice` | `signoff extract` of the whole macro, capacitance only, each MOS finger a device |
 | Extracted netlist, fingers joined | `spice/etavolt_lna_extracted_joined.spice` | `make merged`, the netlist that the macro's benches simulate |
-| S-parameters | `sparam/etavolt_lna_CORNER.s2p` for tt, slow_cold, slow_hot and fast_cold | the sparam bench of `signoff/etavolt_lna.toml` on the whole macro extracted, at each corner after the production trim (`signoff sim -j 1`, its run folder and log in `build/views-runs/`) |
+| S-parameters | `sparam/etavolt_lna_CORNER.s2p` for tt, slow_cold, slow_hot and fast_cold | the sparam bench of `signoff/etavolt_lna.toml` on the whole macro extracted with the bench's inductors, pads and bumps (50 ohm ports outside the bumps), at each corner after the production trim (`signoff sim -j 1`, its run folder and log in `build/views-runs/`) |
 | Real-number model | `model/etavolt_lna.sv`, `model/etavolt_lna_tt.svh` | copies of `model/` |
 
 ## Testbenches

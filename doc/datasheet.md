@@ -73,52 +73,62 @@ best-case passives, 1.32 V, -20 C).
 ## Electrical characteristics
 
 Least, typical (tt) and greatest over the four corners, after the trim at
-27 C and 1.2 V. "Extracted" means the drawn `lna_core` with its extracted
-capacitance and the bias blocks as schematic, which is what every RF figure is
-judged on. The runs are named in the last column:
+27 C and 1.2 V. "Extracted" means the drawn blocks with their extracted
+capacitance (`lna_core`, and `bias_ptat` and `trim_dac` with their MOS
+fingers joined), the top level's route loads and the testbench's pads, bumps
+and inductors, which is what every RF figure of the specification is judged
+on. "Macro" means the whole macro extracted at once, with the wiring that the
+top level adds on its RF pins. The runs are named in the last column:
 
-- A: `make datasheet` on 2026-12-24 on commit c64a2a0 (the benches `sparam`,
+- A: `make datasheet` on 2026-12-24 on commit dd7d0f2 (the benches `sparam`,
   `noise_sweep`, `startup` and `p1db` at each corner, then `make records`).
-- B: `signoff run -j 8 signoff/etavolt.toml` on 2026-12-24 on commit c64a2a0,
+- B: `signoff run -j 6 signoff/etavolt.toml` on 2026-12-24 on commit ee14e3d,
   with 20 mismatch samples on each process corner for the trim rows and 5 for
-  the RF mismatch rows.
+  the RF mismatch rows. Its circuit is that of run A.
 - C: `make records` within run A, the model fitted at each corner.
+- D: `signoff run -j 4 signoff/etavolt_lna.toml` on 2026-12-24 on commit
+  a8cde18, the macro extracted whole, at the four corners (the transient gain
+  at tt, slow_hot and fast_cold).
 
 | Parameter | Least | Typical | Greatest | Limit | Source, run |
 |---|---|---|---|---|---|
-| S21, least from 26 to 30 GHz (dB) | 10.45 | 12.16 | 12.16 | at least 10 | extracted, A |
-| S21, least over 5 mismatch samples at slow_hot and fast_cold (dB) | 10.12 | | | at least 10 | extracted, B |
-| S21 at 28 GHz (dB) | 13.53 | 16.25 | 16.25 | | extracted, C (model bench) |
-| Transient gain at 28 GHz, whole circuit (dB) | 13.46 | 16.36 | 16.36 | at least 10 | extracted, B |
-| S11, greatest from 26 to 30 GHz (dB) | -14.26 | -12.54 | -11.18 | at most -8 | extracted, A |
-| S22, greatest from 26 to 30 GHz (dB) | -7.46 | **-5.49** | **-4.29** | at most -8, stretch | extracted, A |
-| Noise figure at 28 GHz (dB), from .noise | 3.20 | 3.93 | 4.79 | at most 5.0 | extracted, A |
-| Rollett K, least from 1 to 60 GHz | 3.11 | 4.17 | 5.94 | above 1 | extracted, A |
-| \|delta\|, greatest from 1 to 60 GHz | 0.833 | 0.855 | 0.876 | below 1 | extracted, A |
-| Input 1 dB compression at 28 GHz (dBm) | -23.05 | **-20.80** | -19.36 | at least -20 at tt, stretch | extracted, A |
-| IC1 at the corner after trim (uA) | 422 | 514 | 621 | | extracted, A |
-| IC2 at the corner after trim (mA) | 2.35 | 3.52 | 3.61 | | extracted, A |
-| IC1 error after trim (%) | 0.06 | 0.10 to 1.88 | 1.92 | at most 5 | extracted, B |
-| IC1 error before trim (%) | -12.7 | -3.1 to 4.9 | 16.8 | printed | extracted, B |
+| S21, least from 26 to 30 GHz (dB) | 10.38 | 12.17 | 12.17 | at least 10 | extracted, A |
+| S21, least over 5 mismatch samples at slow_hot and fast_cold (dB) | 10.36 | | | at least 10 | extracted, B |
+| S21, least from 26 to 30 GHz, macro (dB) | 11.20 | 11.69 | 11.69 | | macro, D |
+| S21 at 28 GHz (dB) | 13.46 | 16.27 | 16.27 | | extracted, C (model bench) |
+| Transient gain at 28 GHz, whole circuit (dB) | 13.39 | 16.35 | 16.35 | at least 10 | extracted, B |
+| Transient gain at 28 GHz, macro (dB) | 13.93 | 16.10 | 16.10 | | macro, D |
+| S11, greatest from 26 to 30 GHz (dB) | -14.70 | -12.55 | -10.91 | at most -8 | extracted, A |
+| S11, greatest from 26 to 30 GHz, macro (dB) | -14.09 | -12.04 | -10.44 | | macro, D |
+| S22, greatest from 26 to 30 GHz (dB) | -7.47 | **-5.47** | **-4.26** | at most -8, stretch | extracted, A |
+| Noise figure at 28 GHz (dB), from .noise | 3.17 | 3.93 | 4.83 | at most 5.0 | extracted, A |
+| Rollett K, least from 1 to 60 GHz | 3.08 | 4.14 | 6.00 | above 1 | extracted, A |
+| \|delta\|, greatest from 1 to 60 GHz | 0.832 | 0.855 | 0.876 | below 1 | extracted, A |
+| Input 1 dB compression at 28 GHz (dBm) | -23.05 | **-20.80** | -19.27 | at least -20 at tt, stretch | extracted, A |
+| IC1 at the corner after trim (uA) | 411 | 513 | 609 | | extracted, A |
+| IC2 at the corner after trim (mA) | 2.33 | 3.51 | 3.68 | | extracted, A |
+| IC1 error after trim (%) | 0.00 | 0.00 to 1.64 | 1.89 | at most 5 | extracted, B |
+| IC1 error before trim (%) | -15.2 | -6.6 to 11.8 | 23.4 | printed | extracted, B |
 | Power at 1.2 V and 27 C (mW) | | 5.47 | | at most 7.2 at tt | extracted, B |
-| Bias settling after a 10 us supply ramp (us) | 0.10 | 0.10 | 0.40 | at most 2 | extracted, A |
-| Model S21 error at 28 GHz (dB) | 0.06 | 0.07 | 0.09 | at most 1 | model against extracted, B |
-| Model input 1 dB compression (dBm) | -24.46 | -22.28 | -21.78 | | model, C |
+| Bias settling after a 10 us supply ramp (us) | 0.10 | 0.10 | 0.42 | at most 2 | extracted, A |
+| Model S21 error at 28 GHz (dB) | 0.06 | 0.10 | 0.10 | at most 1 | model against extracted, B |
+| Model input 1 dB compression (dBm) | -24.43 | -22.29 | -21.69 | | model, C |
 
 Figures in bold miss their limit, and both rows are stretch rows. S22 misses
 at every corner, and the input compression misses at tt by 0.8 dB, because
 the follower runs at 3.5 mA, which holds the trim DAC's iref_ef cells in
 saturation at tt. The typical column of the trim rows gives the range of the
-20 samples at tt. IC2 is 2.35 to 2.55 mA at the 1.08 V corners against
+20 samples at tt. IC2 is 2.33 to 2.54 mA at the 1.08 V corners against
 3.5 mA at tt, because the iref_ef cells leave saturation at 1.08 V, where no
 size saturates them. IC1, which sets the match and the trim, is not affected,
 and S21, NF and K hold there. Over the 27-point PVT grid every point meets the
 specification, and the tighter targets of the design hold at every point but
 one (S21 of 10.46 dB at ss, 1.08 V, 85 C against 11 dB), see the
-[grid note](grid.rst).
+[grid note](grid.rst); that grid ran on commit c64a2a0, with the bias blocks
+as schematic, and was not run again on the drawn bias blocks.
 
-The model's compression is 1.1 to 2.4 dB pessimistic against the transistors,
-because it clips each stage at zero current, and the follower at 2.4 to
+The model's compression is 1.1 to 2.4 dB pessimistic against the transistors
+(runs A and C), because it clips each stage at zero current, and the follower at 2.4 to
 3.6 mA now sets the bend.
 
 26 to 30 GHz shaded:
