@@ -88,11 +88,9 @@ merged: $(PYTHON) layout
 	done
 
 # print the top level's route loads for bench/routes.sp, from the macro's extraction less the blocks' own
+# make merged has left Magic's netlists of the macro, bias_ptat and trim_dac in build/extracted.
 route-loads: $(PYTHON) merged
-	@for config in lna_core bias_ptat trim_dac; do \
-		signoff extract signoff/$$config.toml || exit 1; \
-	done
-	signoff extract -D extracted= signoff/etavolt_lna.toml
+	signoff extract signoff/lna_core.toml
 	$(PYTHON) -m etavolt.route_loads --extracted build/extracted
 
 # gather what a chip team takes: layout, abstract, netlists, Touchstone files at four corners and the model

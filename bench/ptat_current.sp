@@ -7,10 +7,11 @@ xdut pbias vdd 0 bias_ptat
 vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
 rsupply supply vdd 1
 
-* load pbias as the trim DAC does at code 1000
-* Each replica joins the base cell and the bit 3 cell that share a gate with it.
-xmload_cb 0 pbias vdd vdd sg13_lv_pmos w=563.16u l=1u ng=152 as=98.25p ad=95.74p ps=67.86u pd=51.68u
-xmload_ef 0 pbias vdd vdd sg13_lv_pmos w=1639.78u l=1u ng=456 as=281.21p ad=278.77p ps=170.78u pd=155.04u
+* load pbias with the trim DAC's schematic at code 1000, its outputs sunk to ground
+.include ../design/trim_dac.sp
+xdac pbias vdd 0 0 0 iref_cb iref_ef vdd 0 trim_dac
+vsink_cb iref_cb 0 0
+vsink_ef iref_ef 0 0
 
 * copy the core's current through a replica of the diode, its drain held at pbias
 xmcopy copy pbias vdd vdd sg13_lv_pmos w=384u l=1u ng=96 as=66.6p ad=65.3p ps=41.3u pd=32.6u

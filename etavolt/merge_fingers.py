@@ -67,7 +67,7 @@ def key(found):
 
 
 def number(value):
-    return f"{value:.6g}"
+    return f"{value:.9g}"
 
 
 def merge(text, path="netlist"):

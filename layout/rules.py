@@ -137,6 +137,15 @@ def wide_spacing(regions, dbu, layers, rules):
     return faults, least
 
 
+def counted(text, model, parameter):
+    """Instances of a model in a netlist, each counted as its parameter's whole number (1 where it is not given)."""
+    total = 0
+    for line in re.findall(rf"^x\S*\s.*\b{model}\b.*$", text, re.IGNORECASE | re.MULTILINE):
+        found = re.search(rf"\b{parameter}=(\d+)\b", line, re.IGNORECASE)
+        total += int(found.group(1)) if found else 1
+    return total
+
+
 def same_drawing(layout, cell, regions, netlist):
     """Fail unless the extracted netlist holds as many npn13G2 emitters and MOS fingers as the drawing places.
 
@@ -148,10 +157,7 @@ def same_drawing(layout, cell, regions, netlist):
         text = Path(netlist).read_text()
     except OSError as error:
         raise Failure(f"cannot read {netlist}: {error.strerror}") from None
-    extracted = 0
-    for line in re.findall(r"^x\S*\s.*\bnpn13g2\b.*$", text, re.IGNORECASE | re.MULTILINE):
-        multiplier = re.search(r"\bnx=(\d+)", line, re.IGNORECASE)
-        extracted += int(multiplier.group(1)) if multiplier else 1
+    extracted = counted(text, r"npn13g2", "nx")
     drawn = 0
     for found in cell.begin_instances_rec():
         name = found.inst_cell().name
@@ -164,10 +170,7 @@ def same_drawing(layout, cell, regions, netlist):
 
     # Count each gate over active as one finger: Magic writes a device a finger, and a joined netlist gives ng.
     fingers = (regions["GatPoly"] & regions["Activ"]).count()
-    transistors = 0
-    for line in re.findall(r"^x\S*\s.*\bsg13_(?:lv|hv)_[np]mos\b.*$", text, re.IGNORECASE | re.MULTILINE):
-        count = re.search(r"\bng=(\d+)\b", line, re.IGNORECASE)
-        transistors += int(count.group(1)) if count else 1
+    transistors = counted(text, r"sg13_(?:lv|hv)_[np]mos", "ng")
     progress(f"MOS: {fingers} fingers drawn, {transistors} in {netlist}")
     if drawn + fingers == 0:
         raise Failure("the drawing places no npn13G2 and no MOS")

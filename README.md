@@ -126,7 +126,8 @@ The trim controller's rows need no corner of their own:
 | Testbench failures with the routed netlist, own row | 0 | 0 | flow |
 | Unknown outputs with the routed netlist, own row | 0 | 0 | flow |
 
-Figures in bold miss their limit, and both are stretch rows. S22 misses
+Figures in bold miss their limit, and both are stretch rows, listed in
+`signoff/pending` with the iref_ef headroom rows below. S22 misses
 because the follower runs at 3.5 mA and R_O of 7.3 ohm, which hold K and the
 iref_ef cells' headroom, and the input compression misses by 0.8 dB because
 the follower at that current clips before the input stage. The iref_ef cells
