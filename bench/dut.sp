@@ -16,7 +16,7 @@ xpad_out rfout pout pad_bump
 * route loads of the top level between its blocks
 .include routes.sp
 .if (route_loads == 1)
-xroutes xdut.pbias xdut.iref_cb xdut.iref_ef 0 etavolt_routes
+xroutes xdut.pbias xdut.iref_cb xdut.iref_ef rfin emit1 efoot tank emit efoot2 rfout 0 etavolt_routes
 .endif
 
 * corner temperature, read back by the trim search

@@ -6,8 +6,18 @@
 * these routes already.
 .param route_loads=1
 
-.subckt etavolt_routes pbias iref_cb iref_ef vss
+.subckt etavolt_routes pbias iref_cb iref_ef rfin emit1 efoot tank emit efoot2 rfout vss
+* bias routes between the blocks
 cw_pbias pbias vss 4.7f
 cw_iref_cb iref_cb vss 10.7f
 cw_iref_ef iref_ef vss 22.0f
+
+* core pins carried to the bump landings and the inductor pins
+cw_rfin rfin vss 6.4f
+cw_emit1 emit1 vss 4.1f
+cw_efoot efoot vss 2.9f
+cw_tank tank vss 3.8f
+cw_emit emit vss 0.4f
+cw_efoot2 efoot2 vss 9.3f
+cw_rfout rfout vss 5.7f
 .ends etavolt_routes

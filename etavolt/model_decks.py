@@ -152,11 +152,11 @@ rtrim2 t2 trim2 1k
 rtrim1 t1 trim1 1k
 rtrim0 t0 trim0 1k
 
-* bias chain with the top level's route loads
+* bias chain, with the top level's route loads on its nets and on the stages' pins
 .include {ROOT / "bench" / "routes.sp"}
 xbias pbias vdd 0 bias_ptat
 xdac pbias trim3 trim2 trim1 trim0 iref_cb iref_ef vdd 0 trim_dac
-xroutes pbias iref_cb iref_ef 0 etavolt_routes
+xroutes pbias iref_cb iref_ef rfin emit1 efoot tank emit efoot2 rfout 0 etavolt_routes
 
 * CB stage with L_E1 and its tank, ports at rfin, emit1 and tank
 xcb rfin emit1 efoot tank iref_cb 0 cb_stage_extracted
