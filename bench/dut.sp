@@ -8,7 +8,7 @@
 * device under test with its inductors and flip-chip ports
 xdut rfin emit1 efoot tank emit efoot2 rfout trim3 trim2 trim1 trim0 vdd 0 etavolt_lna
 xle1 emit1 efoot ind_q10 l=0.5n
-xlc1 vcc tank ind_q10 l=0.682n
+xlc1 vcc tank ind_q10 l=0.665n
 xle2 emit efoot2 ind_q10 l=0.2n
 xpad_in rfin pin pad_bump
 xpad_out rfout pout pad_bump

@@ -10,7 +10,7 @@
 * bias routes between the blocks
 cw_pbias pbias vss 4.7f
 cw_iref_cb iref_cb vss 10.7f
-cw_iref_ef iref_ef vss 22.0f
+cw_iref_ef iref_ef vss 21.9f
 
 * core pins carried to the bump landings and the inductor pins
 cw_rfin rfin vss 6.4f
@@ -18,6 +18,6 @@ cw_emit1 emit1 vss 4.1f
 cw_efoot efoot vss 2.9f
 cw_tank tank vss 3.8f
 cw_emit emit vss 0.4f
-cw_efoot2 efoot2 vss 9.3f
+cw_efoot2 efoot2 vss 9.4f
 cw_rfout rfout vss 5.7f
 .ends etavolt_routes

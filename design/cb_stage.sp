@@ -7,9 +7,10 @@
 * against 0.3 pF. Below 0.2 pF S11 rises above -10 dB at fast_cold.
 xc_dc rfin emit1 cap_cmim w=12u l=12u
 
-* Q1, eight units at 65 uA for 1/gm = 50 ohm
-* Six units cost 0.3 dB of NF at slow_hot through rb. Ten save 0.06 dB but their collector
-* capacitance pulls the tank down and costs S21 at the upper band edge.
+* Q1, seven units at 74 uA for 1/gm = 50 ohm
+* Each unit puts about 2 fF of collector on the tank. Seven rather than eight let L_C1 grow
+* and gain about 0.45 dB at both band edges with the macro's wiring on the tank, for no NF
+* at slow_hot once L_C1 is re-centred. Six cost 0.3 dB of NF there through rb.
 xq1_1  tank base emit1 vss npn13G2 Nx=1
 xq1_2  tank base emit1 vss npn13G2 Nx=1
 xq1_3  tank base emit1 vss npn13G2 Nx=1
@@ -17,7 +18,6 @@ xq1_4  tank base emit1 vss npn13G2 Nx=1
 xq1_5  tank base emit1 vss npn13G2 Nx=1
 xq1_6  tank base emit1 vss npn13G2 Nx=1
 xq1_7  tank base emit1 vss npn13G2 Nx=1
-xq1_8  tank base emit1 vss npn13G2 Nx=1
 
 * emitter foot, 106 ohm plus L_E1's 8.8 ohm drop 60 mV at 0.52 mA
 xr_e1 efoot vss vss rppd w=4u l=1.367u b=0
@@ -33,12 +33,12 @@ xqr1_1 iref ref_base ref_e1 vss npn13G2 Nx=1
 xqr1_2 iref ref_base ref_e2 vss npn13G2 Nx=1
 xqr1_3 iref ref_base ref_e3 vss npn13G2 Nx=1
 xqr1_4 iref ref_base ref_e4 vss npn13G2 Nx=1
-* 3.33 kohm each, 87 mV: Q1's 60 mV drop plus VT ln(65/26) for the density step,
+* 3.47 kohm each, 90 mV: Q1's 60 mV drop plus VT ln(74/26) for the density step,
 * trimmed by 3 mV so that 104 uA of reference, the nominal code 0111, gives 520 uA
-xr_er1_1 ref_e1 vss vss rppd w=1u l=12.618u b=0
-xr_er1_2 ref_e2 vss vss rppd w=1u l=12.618u b=0
-xr_er1_3 ref_e3 vss vss rppd w=1u l=12.618u b=0
-xr_er1_4 ref_e4 vss vss rppd w=1u l=12.618u b=0
+xr_er1_1 ref_e1 vss vss rppd w=1u l=13.13u b=0
+xr_er1_2 ref_e2 vss vss rppd w=1u l=13.13u b=0
+xr_er1_3 ref_e3 vss vss rppd w=1u l=13.13u b=0
+xr_er1_4 ref_e4 vss vss rppd w=1u l=13.13u b=0
 * base current drop equal to R_B1's, so the mirror ratio ignores beta
 xr_br1 iref ref_base vss rppd w=1u l=38.421u b=0
 xc_ref iref vss cap_cmim w=10u l=10u

@@ -7,7 +7,7 @@ Etavolt core gain at 28 GHz, drawn core alone
 * L_C1 is re-centred on the compact drawing's extraction, so that the core alone peaks in the band.
 xdut rfin emit1 efoot tank emit efoot2 rfout iref_cb iref_ef vdd 0 lna_core
 xle1 emit1 efoot ind_q10 l=0.5n
-xlc1 vcc tank ind_q10 l=0.682n
+xlc1 vcc tank ind_q10 l=0.665n
 xle2 emit efoot2 ind_q10 l=0.2n
 xpad_in rfin pin pad_bump
 xpad_out rfout pout pad_bump

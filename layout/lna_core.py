@@ -1,5 +1,6 @@
 # LNA core layout
 
+import math
 from functools import partial
 from pathlib import Path
 
@@ -118,10 +119,16 @@ def reference_emitter(x, resistor_cell, length):
 
 
 # Input stage row: Qr1 split over both ends of Q1, one orientation
+# Move Qr1 off Q1's ends, by the same step on both sides, where R_E1 and R_B1 need more room
+# beside C_B1 under the row than Q1's length leaves.
 half = QR1_UNITS // 2
+re1_span = R_E1[1] + 0.86
+rb1 = resistor(R_B1)
+room = max(re1_span + 1.0, resistor_cell_width(rb1) + 1.2) + (C_B1[0] + 1.2) / 2 + R_ER1[0] / 2 + 0.5
+step = max(PITCH, math.ceil((room - (Q1_UNITS - 1) * PITCH / 2) * 100) / 100)
 cb_kinds = ["R"] * half + ["Q"] * Q1_UNITS + ["R"] * half
 CB_X0 = RING_LEFT[1] + 2.8 + max(C_DC[0], C_F1[0]) + 1.2 + 7.0
-cb_xs = [CB_X0 + i * PITCH for i in range(len(cb_kinds))]
+cb_xs = [CB_X0 + i * PITCH + (step - PITCH) * ((i >= half) + (i >= half + Q1_UNITS)) for i in range(len(cb_kinds))]
 cb_main = [x for x, kind in zip(cb_xs, cb_kinds) if kind == "Q"]
 left_refs, right_refs = cb_xs[:half], cb_xs[-half:]
 cb_end = cb_xs[-1]
@@ -187,7 +194,6 @@ box("TopMetal1", base_stack[0], b1_upper[3] - 1.0, base_stack[2], base_stack[3])
 
 # Turn R_E1 on its side between the left Qr1 resistors and C_B1, ground end to the tie
 re1 = resistor(R_E1)
-re1_span = R_E1[1] + 0.86
 re1_x = (left_gap[0] + left_gap[1] - re1_span) / 2
 require(left_gap[1] - left_gap[0] >= re1_span + 1.0, "R_E1 does not fit between the left Qr1 resistors and C_B1")
 pins = place(re1, re1_x + R_E1[1] + 0.43, RESISTOR_TOP - 0.6 - R_E1[0], 90)
@@ -212,7 +218,6 @@ box("Metal5", RING_LEFT[0], f1_plate[1] + 2.0, f1_plate[0], f1_plate[3] - 2.0)
 stack("Metal1", "Metal5", RING_LEFT[0], f1_plate[1] + 2.0, RING_LEFT[1], f1_plate[3] - 2.0)
 
 # Hang R_B1 between C_B1 and the right Qr1 resistors, base end up on the base bus
-rb1 = resistor(R_B1)
 rb1_x = (right_gap[0] + right_gap[1] - resistor_cell_width(rb1)) / 2
 require(right_gap[1] - right_gap[0] >= resistor_cell_width(rb1) + 1.2, "R_B1 does not fit between C_B1 and R_Er1")
 pins = place(rb1, rb1_x, BASE_BUS[0] - 0.3 - R_B1[1])
