@@ -5,6 +5,7 @@ import math
 import re
 import sys
 
+from collections import Counter
 from pathlib import Path
 
 import klayout.db as db
@@ -146,45 +147,74 @@ def counted(text, model, parameter):
     return total
 
 
-def same_drawing(layout, cell, regions, netlist):
-    """Fail unless the extracted netlist holds as many npn13G2 emitters and MOS fingers as the drawing places.
+def netlist_forms(text, netlist):
+    """npn13G2 device lines of a netlist counted by their nx (1 where it is not given)."""
+    forms = Counter()
+    for line in re.findall(r"^x\S*\s.*\bnpn13g2\b.*$", text, re.IGNORECASE | re.MULTILINE):
+        found = re.search(r"\bnx=(\S*)", line, re.IGNORECASE)
+        try:
+            value = float(found.group(1)) if found else 1.0
+        except ValueError:
+            value = 0.0
+        if value < 1 or not value.is_integer():
+            raise Failure(f"{netlist} has an npn13G2 whose nx is no whole number: '{line.strip()}'")
+        forms[int(value)] += 1
+    return forms
 
-    The drawing's npn13G2 cells are the kit's unit and static copies named npn13G2_nxN of the PCell at Nx = N,
-    either with a $N suffix where a parent layout holds more than one copy.
-    Emitters are counted rather than devices, because the extraction may join parallel units into one.
+
+def drawn_forms(cell):
+    """npn13G2 cells of a drawing counted by their Nx: the kit's unit is Nx 1, a static npn13G2_nxN copy is Nx N."""
+    forms = Counter()
+    for found in cell.begin_instances_rec():
+        name = found.inst_cell().name
+        # A parent layout that reads two blocks names the second block's copy npn13G2$1, and so on.
+        if re.fullmatch(r"npn13G2(\$\d+)?", name):
+            forms[1] += 1
+        elif multiplier := re.fullmatch(r"npn13G2_nx(\d+)(\$\d+)?", name):
+            forms[int(multiplier.group(1))] += 1
+    return forms
+
+
+def listed(forms):
+    return " + ".join(f"{forms[nx]} of Nx={nx}" for nx in sorted(forms)) or "none"
+
+
+def same_drawing(layout, cell, regions, netlist):
+    """Fail unless the extracted netlist holds as many npn13G2 emitters and MOS fingers as the drawing places,
+    and return how many npn13G2 devices differ between the two when each is counted by its Nx.
+
+    Emitters must agree in every netlist. Devices are counted apart, because an extraction that writes parallel
+    units as one wider device keeps the emitters and LVS but not the kit's model of the units.
     """
     try:
         text = Path(netlist).read_text()
     except OSError as error:
         raise Failure(f"cannot read {netlist}: {error.strerror}") from None
-    extracted = counted(text, r"npn13g2", "nx")
-    drawn = 0
-    for found in cell.begin_instances_rec():
-        name = found.inst_cell().name
-        # A parent layout that reads two blocks names the second block's copy npn13G2$1, and so on.
-        if re.fullmatch(r"npn13G2(\$\d+)?", name):
-            drawn += 1
-        elif multiplier := re.fullmatch(r"npn13G2_nx(\d+)(\$\d+)?", name):
-            drawn += int(multiplier.group(1))
-    progress(f"npn13G2: {drawn} drawn, {extracted} in {netlist}")
+    drawn, extracted = drawn_forms(cell), netlist_forms(text, netlist)
+    emitters = sum(nx * count for nx, count in drawn.items())
+    extracted_emitters = sum(nx * count for nx, count in extracted.items())
+    progress(f"npn13G2: {emitters} emitters drawn, {extracted_emitters} in {netlist}")
+    progress(f"npn13G2 devices: {listed(drawn)} drawn, {listed(extracted)} in {netlist}")
 
     # Count each gate over active as one finger: Magic writes a device a finger, and a joined netlist gives ng.
     fingers = (regions["GatPoly"] & regions["Activ"]).count()
     transistors = counted(text, r"sg13_(?:lv|hv)_[np]mos", "ng")
     progress(f"MOS: {fingers} fingers drawn, {transistors} in {netlist}")
-    if drawn + fingers == 0:
+    if emitters + fingers == 0:
         raise Failure("the drawing places no npn13G2 and no MOS")
-    if drawn != extracted:
-        raise Failure(f"the drawing places {drawn} npn13G2 and {netlist} holds {extracted}")
+    if emitters != extracted_emitters:
+        raise Failure(f"the drawing places {emitters} npn13G2 and {netlist} holds {extracted_emitters}")
     if fingers != transistors:
         raise Failure(f"the drawing has {fingers} MOS fingers and {netlist} holds {transistors}")
+    return sum(abs(drawn[nx] - extracted[nx]) for nx in drawn.keys() | extracted.keys())
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure LU.b and the wide-metal spacing rules on a GDS file.")
     parser.add_argument("gds")
     parser.add_argument("--cell", help="cell to measure (default: the only top cell)")
-    parser.add_argument("--netlist", help="extracted netlist whose npn13G2 and MOS counts the drawing must equal")
+    parser.add_argument("--netlist", help="extracted netlist whose npn13G2 emitters and MOS fingers the drawing must "
+                                          "equal, and whose npn13G2 devices are compared with the drawing's by Nx")
     parser.add_argument("--without", action="append", default=[], metavar="METAL",
                         choices=[layer for _, layers, _ in SPACING for layer in layers],
                         help="a metal that the block must not draw, whose spacing group then counts no faults")
@@ -192,9 +222,8 @@ def main(argv=None):
     try:
         regions, layout, cell = read(args.gds, args.cell, args.without)
         dbu = layout.dbu
-        if args.netlist:
-            same_drawing(layout, cell, regions, args.netlist)
-        results = [("lub_max_um", round(latch_up(regions, dbu), 3))]
+        results = [("npn_form_faults", same_drawing(layout, cell, regions, args.netlist))] if args.netlist else []
+        results.append(("lub_max_um", round(latch_up(regions, dbu), 3)))
         for group, layers, rules in SPACING:
             drawn = [layer for layer in layers if layer not in args.without]
             if not drawn:
