@@ -72,19 +72,24 @@ layout:
 		KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/$$block.py || exit 1; \
 	done
 
-# join the parallel MOS fingers of the drawn blocks' extractions, which the benches simulate
-# Magic writes each finger as a device of its own (about 1,500 in the trim DAC), which slows every
-# transient tenfold; etavolt/merge_fingers.py joins them as the schematic writes them. The macro's
-# configuration reads its joined netlist through [vars] extracted, emptied here to take Magic's own.
+# join the parallel MOS fingers of the drawn blocks' extractions, and write their npn13G2 units as drawn
+# Magic writes each finger of a drawn MOS as a device of its own (about 1,500 in the trim DAC), which slows every
+# transient tenfold; etavolt/merge_fingers.py joins them as the schematic writes them. signoff's extraction writes
+# parallel npn13G2 units as one wider device where their count equals an Nx of the schematic, so
+# etavolt/npn_units.py writes each such group as the schematic's devices again. The macro's and the bias core's
+# configurations read their netlists through [vars] extracted, emptied here to take Magic's own.
 MERGED := bias_ptat trim_dac etavolt_lna
 
 merged: $(PYTHON) layout
 	@mkdir -p build/merged
 	@for block in $(MERGED); do \
-		case $$block in etavolt_lna) vars="-D extracted=" ;; *) vars="" ;; esac; \
+		case $$block in etavolt_lna|bias_ptat) vars="-D extracted=" ;; *) vars="" ;; esac; \
+		rm -f build/merged/$$block.spice; \
 		signoff extract $$vars signoff/$$block.toml $$block > build/merged/$$block.log 2>&1 \
 			|| { cat build/merged/$$block.log; exit 1; }; \
-		$(PYTHON) -m etavolt.merge_fingers build/extracted/$$block.spice build/merged/$$block.spice || exit 1; \
+		$(PYTHON) -m etavolt.merge_fingers build/extracted/$$block.spice build/merged/$$block.fingers.spice || exit 1; \
+		$(PYTHON) -m etavolt.npn_units signoff/$$block.toml build/merged/$$block.fingers.spice \
+			build/merged/$$block.spice || exit 1; \
 	done
 
 # print the top level's route loads for bench/routes.sp, from the macro's extraction less the blocks' own

@@ -10,8 +10,9 @@ SCHEMATIC_FILE = Path("design/bias_ptat.sp")
 
 # Devices that the floorplan draws, by instance name with any _N suffix taken off
 DRAWN = {"bias_ptat": {"xmp_base": "sg13_lv_pmos", "xmp_diode": "sg13_lv_pmos", "xq1": "npn13G2", "xq2": "npn13G2",
-                       "xr_ptat": "rppd", "xmp_sense": "sg13_lv_pmos", "xmn_pulldown": "sg13_lv_nmos",
-                       "xmp_invert": "sg13_lv_pmos", "xmn_invert": "sg13_lv_nmos", "xmn_kick": "sg13_lv_nmos"}}
+                       "xq_dummy": "npn13G2", "xr_ptat": "rppd", "xmp_sense": "sg13_lv_pmos",
+                       "xmn_pulldown": "sg13_lv_nmos", "xmp_invert": "sg13_lv_pmos", "xmn_invert": "sg13_lv_nmos",
+                       "xmn_kick": "sg13_lv_nmos"}}
 SCHEMATIC = draw.schematic_sizes([("bias_ptat", SCHEMATIC_FILE)], DRAWN)
 
 # Floorplan (um)
@@ -59,6 +60,10 @@ if Q2_NX != int(Q2_NX) or not 1 <= Q2_NX <= 10:
 if Q1_UNITS != Q2_UNITS or Q1_UNITS % (2 * NPN_ROWS):
     fail(f"xq1 and xq2 have {Q1_UNITS} and {Q2_UNITS} units; the common centroid needs equal counts "
          f"that split evenly over both halves of {NPN_ROWS} rows")
+DUMMY_UNITS, (dummy_nx,) = count("xq_dummy")
+if DUMMY_UNITS != 2 * NPN_ROWS or dummy_nx != 1:
+    fail(f"xq_dummy has {DUMMY_UNITS} units of Nx={dummy_nx:g}; the floorplan draws one unit cell at each end "
+         f"of {NPN_ROWS} rows")
 SEGMENTS, (R_WIDTH, R_LENGTH, r_bends) = count("xr_ptat")
 if r_bends:
     fail(f"xr_ptat has b={r_bends:g}; the floorplan draws straight segments")
@@ -385,5 +390,5 @@ for cell in list(layout.top_cells()):
     if cell.cell_index() != top.cell_index():
         layout.prune_cell(cell.cell_index(), -1)
 draw.write(OUTPUT)
-print(f"bias_ptat: {Q1_UNITS} + {Q2_UNITS} npn13G2 units, {2 * MIRROR_UNITS} mirror units, {top.dbbox().width():.1f} x "
-      f"{top.dbbox().height():.1f} um, written to {OUTPUT}")
+print(f"bias_ptat: {Q1_UNITS} + {Q2_UNITS} npn13G2 units and {DUMMY_UNITS} dummies, {2 * MIRROR_UNITS} mirror units, "
+      f"{top.dbbox().width():.1f} x {top.dbbox().height():.1f} um, written to {OUTPUT}")
