@@ -95,6 +95,38 @@ def test_wide_units_count_their_emitters(layouts, tmp_path):
     assert result.returncode == 1 and "places 20 npn13G2" in result.stderr and "holds 17" in result.stderr
 
 
+def test_devices_are_counted_by_nx(layouts, tmp_path):
+    # The case places four units of Nx=1 (one npn13G2, three npn13G2$1) and two npn13G2_nx8.
+    netlist = tmp_path / "bias_ptat.spice"
+    drawn = [f"X{k} a a c vss npn13g2 nx=1" for k in range(4)] + ["X4 b a c vss npn13g2 nx=8", "X5 b a c vss npn13g2 Nx=8"]
+    netlist.write_text("\n".join([".subckt bias_ptat a b c", *drawn, ".ends"]) + "\n")
+    assert measure(layouts / "clean_wide.gds", "--netlist", netlist)["npn_form_faults"] == 0
+
+    # the four units joined into one: four units missing and one device of Nx=4 too many
+    netlist.write_text(".subckt bias_ptat a b c\nX1 a a c vss npn13g2 nx=4\nX2 b a c vss npn13g2 nx=8\n"
+                       "X3 b a c vss npn13g2 nx=8\n.ends\n")
+    result = rules(layouts / "clean_wide.gds", "--netlist", netlist)
+    assert result.returncode == 0 and figures(result.stdout)["npn_form_faults"] == 5
+    assert "4 of Nx=1 + 2 of Nx=8 drawn, 1 of Nx=4 + 2 of Nx=8 in" in result.stderr
+
+    # every emitter a device of its own: sixteen units too many and both wide devices missing
+    netlist.write_text("\n".join([".subckt bias_ptat a b c"] + [f"X{k} a a c vss npn13g2" for k in range(20)]
+                                  + [".ends"]) + "\n")
+    assert measure(layouts / "clean_wide.gds", "--netlist", netlist)["npn_form_faults"] == 18
+
+
+@pytest.mark.parametrize("nx", ["nx=eight", "nx=1.5", "nx=0", "nx="])
+def test_garbled_nx_fails_the_count(layouts, tmp_path, nx):
+    netlist = tmp_path / "bias_ptat.spice"
+    netlist.write_text(f".subckt bias_ptat a b c\nX1 a a c vss npn13g2 {nx}\n.ends\n")
+    result = rules(layouts / "clean_wide.gds", "--netlist", netlist)
+    assert result.returncode == 1 and "whose nx is no whole number" in result.stderr and " = " not in result.stdout
+
+
+def test_missing_netlist_prints_no_count(layouts, tmp_path):
+    result = rules(layouts / "clean_wide.gds", "--netlist", tmp_path / "absent.spice")
+    assert result.returncode == 1 and "cannot read" in result.stderr and " = " not in result.stdout
+
 
 def test_drawn_mos_fingers_must_match_the_extracted_netlist(layouts, tmp_path):
     # The case's two gates cross the N+ area at 11 to 13 um, 20 to 22 um.
