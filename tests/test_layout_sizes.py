@@ -60,7 +60,7 @@ def test_unreadable_or_missing_device_stops_the_drawing(tmp_path, name, old, new
 def test_committed_bias_core_draws(tmp_path):
     result = draw(tmp_path, block="bias_ptat")
     assert result.returncode == 0, result.stderr
-    assert "16 + 16 npn13G2 units, 24 mirror units" in result.stdout
+    assert "16 + 16 npn13G2 units and 8 dummies, 24 mirror units" in result.stdout
     assert (tmp_path / "build/layout/bias_ptat.gds").stat().st_size > 0
 
 
@@ -71,6 +71,7 @@ def test_committed_bias_core_draws(tmp_path):
      "xmp_base and xmp_diode differ in size"),
     ("xr_ptat_4 ptat3 vss vss rppd w=4u l=2.63u b=0", "xr_ptat_4 ptat3 vss vss rppd w=4u l=2.63u b=2", "xr_ptat_4 differs"),
     ("xmn_kick pbias kick vss vss", "* xmn_kick pbias kick vss vss", "no xmn_kick (sg13_lv_nmos) in bias_ptat"),
+    ("xq_dummy_8 vss vss vss vss npn13G2 Nx=1\n", "", "xq_dummy has 7 units of Nx=1"),
 ])
 def test_bias_core_stops_on_sizes_that_do_not_fit(tmp_path, old, new, message):
     result = draw(tmp_path, [("bias_ptat.sp", old, new)], block="bias_ptat")
