@@ -169,9 +169,46 @@ It fails when the file cannot be read, a layer is missing, no N+ area or no
 wide line of a group is found, or the extracted netlist holds a different
 number of npn13G2 emitters (Nx counted) or MOS fingers (ng counted) than the
 drawing. A metal named with ``--without`` must be absent, and its spacing
-group then counts no faults. Its tests in ``tests/test_layout_rules.py``
-build small layouts with known answers at run time and need ``PYTHON_EXE``,
-like the script.
+group then counts no faults.
+
+With ``--netlist`` the script also counts the npn13G2 devices by Nx. In the
+drawing the kit's ``npn13G2`` cell is one device of Nx = 1 and a static copy
+``npn13G2_nxN`` one of Nx = N, either with a ``$N`` suffix where a parent
+layout holds two copies. In the netlist every device line counts once at its
+nx. The script prints both counts and the number of devices by which they
+differ, summed over every Nx (``npn_form_faults``), and fails on an nx that
+is no whole number. Equal emitter counts are not enough, because the kit's
+model of one Nx = 8 device is not that of eight unit cells (failure note
+"Parallel npn13G2 units simulated as one device"). The row ``npn_forms``
+bounds the figure at 0 in every configuration whose rules bench reads the
+netlist: ``lna_core``, ``bias_ptat``, ``trim_dac`` and ``etavolt_lna``.
+
+.. list-table:: ``npn_form_faults``, from ``signoff sim -j 1 --out build/forms/rulesN.CONFIG signoff/CONFIG.toml rules``
+   :header-rows: 1
+
+   * - Configuration
+     - Drawn
+     - Commit 20b0895, signoff's joining
+     - Commit 7bcbfac, units as drawn
+   * - ``lna_core``
+     - 15 of Nx 1
+     - 0
+     - 0
+   * - ``bias_ptat``
+     - 24 of Nx 1, 16 of Nx 8
+     - 9
+     - 0
+   * - ``trim_dac``
+     - none
+     - 0
+     - 0
+   * - ``etavolt_lna``
+     - 39 of Nx 1, 16 of Nx 8
+     - 18
+     - 0
+
+The tests in ``tests/test_layout_rules.py`` build small layouts with known
+answers at run time and need ``PYTHON_EXE``, like the script.
 
 The parasitics bench
 ~~~~~~~~~~~~~~~~~~~~
@@ -420,6 +457,10 @@ with ``samples = 10``, ``build/wk/ptat_mm``, same commit). That spread is the
 core's IC1 spread before trim, which the trim removes and the trim rows judge
 over samples; ``ptat_law`` is a check that the drawn core starts and follows
 its law, not a bound on the untrimmed current.
+
+Like the macro's, the configuration's benches simulate the joined netlist of
+``make merged`` (section "Joined fingers"), which it names through ``[vars]
+extracted``.
 
 Results
 -------
@@ -717,6 +758,11 @@ macro extracted whole after the production trim.
      -
      -
 
+These rows were simulated on a netlist in which signoff's extraction had
+written Q1's eight units as one Nx = 8 device, with about 4.6 fF less on the
+tank (failure note "Parallel npn13G2 units simulated as one device"). They
+have not been run again on the netlist with the units as drawn.
+
 Against the core with the bench's pads alone (README's results), the macro
 loses 0.25 dB of gain at 28 GHz at tt and 0.5 dB of S21 at tt, and gains
 1.0 dB of S21 at slow_hot, where the band's binding edge is 30 GHz. The
@@ -748,7 +794,39 @@ w the sum and ng the count, as the schematic writes them; junction areas and
 perimeters add up on their own nets, and every other line, the wiring
 capacitors among them, is kept. The kit's model takes w as the whole width
 and draws the mismatch over the whole area, so the joined device keeps the
-current and its spread. ``signoff/etavolt.toml`` and
+current and its spread.
+
+``signoff extract`` writes npn13G2 units that share all four nets as one
+device whenever their count equals an Nx that the cell's schematic uses
+somewhere. In the macro, whose schematic holds the bias core's Nx = 8
+devices, Q1's eight units and the bias core's eight shorted dummy units each
+came out as one device of nx=8. After the joining, ``make merged`` therefore
+runs ``python -m etavolt.npn_units CONFIG JOINED OUTPUT``, which flattens the
+cell's schematic as its configuration lists it, naming an inner net x1/n as
+x1_n as signoff does, and writes each group of npn13G2 on the same four nets
+as that group's schematic devices. Every other line is kept. Netgen cannot
+tell Qr1's four emitters apart, so the extraction keeps their drawn labels
+(``emitter``, ``emitter_`` and so on). A net that the schematic does not
+hold stands for any schematic net that the extraction does not name, and the
+group takes the form of every schematic group that it may be, which must
+all agree. Each of the following stops ``make merged``:
+
+- a group that no schematic group can be,
+- a group whose emitters differ in number from its schematic group's,
+- twin groups of unlike forms,
+- a total of emitters over the cell that differs from the schematic's,
+- a device line that cannot be read.
+
+The bias core's dummy units are in ``design/bias_ptat.sp`` for this reason,
+Nx = 1 with every terminal on vss. LVS drops them on both sides, so only the
+rules bench's count by Nx checks them against the drawing.
+``signoff/etavolt.toml``, ``signoff/bias_ptat.toml`` and
 ``signoff/etavolt_lna.toml`` name the joined netlists in their ``extracted``
-keys; signoff requires such a netlist to match the schematic and to hold at least half of the capacitance of its own extraction.
-The tests are in ``tests/test_merge_fingers.py``.
+keys. signoff requires such a netlist to match the schematic and to hold at
+least half of the capacitance of its own extraction. On commit 7bcbfac
+``make merged`` wrote Q1 in ``build/merged/etavolt_lna.spice`` as eight nx=1
+lines and both dummy rows as eight, ``signoff run -j 2 signoff/bias_ptat.toml``
+ended SIGNOFF PASS, and ``signoff run -j 2 signoff/etavolt_lna.toml --only
+drawn`` passed DRC, LVS (127 devices and 13 ports), extraction (2,267 fF) and
+the LEF check. The tests are in ``tests/test_merge_fingers.py`` and
+``tests/test_npn_units.py``.
