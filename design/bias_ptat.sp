@@ -47,14 +47,15 @@ xq2_15 pbias base emitter vss npn13G2 Nx=8
 xq2_16 pbias base emitter vss npn13G2 Nx=8
 
 * shorted dummy units at both ends of each npn row
-xq_dummy_1 vss vss vss vss npn13G2 Nx=1
-xq_dummy_2 vss vss vss vss npn13G2 Nx=1
-xq_dummy_3 vss vss vss vss npn13G2 Nx=1
-xq_dummy_4 vss vss vss vss npn13G2 Nx=1
-xq_dummy_5 vss vss vss vss npn13G2 Nx=1
-xq_dummy_6 vss vss vss vss npn13G2 Nx=1
-xq_dummy_7 vss vss vss vss npn13G2 Nx=1
-xq_dummy_8 vss vss vss vss npn13G2 Nx=1
+* Self-heating is off because eight thermal nodes at zero power stop the operating point.
+xq_dummy_1 vss vss vss vss npn13G2 Nx=1 selft=0
+xq_dummy_2 vss vss vss vss npn13G2 Nx=1 selft=0
+xq_dummy_3 vss vss vss vss npn13G2 Nx=1 selft=0
+xq_dummy_4 vss vss vss vss npn13G2 Nx=1 selft=0
+xq_dummy_5 vss vss vss vss npn13G2 Nx=1 selft=0
+xq_dummy_6 vss vss vss vss npn13G2 Nx=1 selft=0
+xq_dummy_7 vss vss vss vss npn13G2 Nx=1 selft=0
+xq_dummy_8 vss vss vss vss npn13G2 Nx=1 selft=0
 
 * convert delta-VBE to current
 * The area is large only for matching, since the resistor alone sets the core current.

@@ -222,7 +222,12 @@ def as_drawn(text, devices, path="netlist"):
             if taken[name.lower()]:
                 raise MeasurementError(f"{path}: the name {name} is taken")
             names.append(name)
-        extra = " ".join(f"{key}={value}" for key, value in units[0][3].items())
+        values = dict(units[0][3])
+        # Turn off self-heating on shorted dummies, because their thermal nodes at zero power stop
+        # ngspice's operating point when several stand in one netlist. They carry no current.
+        if len(set(item)) == 1:
+            values.setdefault("selft", "0")
+        extra = " ".join(f"{key}={value}" for key, value in values.items())
         written += [" ".join([name, *item, "npn13g2", f"nx={nx}"] + ([extra] if extra else [])) for name, nx in zip(names, form)]
     return "\n".join(written) + "\n", len(groups), rewritten, sum(len(form) for form in forms.values())
 
