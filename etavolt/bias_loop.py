@@ -132,6 +132,11 @@ wrdata startup_{name}.txt loop_real loop_imag
 * with fast rppd at 85 C hang.
 .option reltol=1e-4 gmin=1e-10
 
+* Start the cores near their running state, because from zero the slow_hot operating point
+* diverges in the HBTs' self-heating.
+.nodeset v(core_pbias)={{vdd-0.39}} v(startup_pbias)={{vdd-0.39}} v(xcore.base)=0.7 v(xstartup.base)=0.7
+.nodeset v(core_iref_cb)=0.84 v(startup_iref_cb)=0.84 v(core_iref_ef)={{vdd-0.13}} v(startup_iref_ef)={{vdd-0.13}}
+
 vdd vdd 0 dc {{vdd}}
 vtrim3 trim3 0 dc 0
 vtrim2 trim2 0 dc 0

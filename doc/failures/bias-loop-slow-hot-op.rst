@@ -84,3 +84,12 @@ signoff/etavolt.toml bias_chain --corner tt,slow_hot,slow_cold,fast_cold``).
 
 Run: ``signoff sim -j 2 bench/crossings.toml bias_loop --corner
 tt,slow_hot,slow_cold,fast_cold,slow_cold_hv,fast_hot_lv,slowhbt_fastrc_cold,slowhbt_fastrc_hot,fasthbt_slowrc_cold,fasthbt_slowrc_hot``.
+
+With Q1 at seven units the first operating point at slow_hot failed again,
+with or without the bias core's dummy units in the netlist (``signoff sim -j 5
+signoff/etavolt.toml bias_loop model`` on commit f6d0158, and the same deck
+run by hand with the dummies taken out). The deck now also gives
+``.nodeset`` values near the running state for pbias, the core's base and
+both reference outputs, and all four corners converge to the loop gains that
+the deck found before (-9.77 dB at tt, ``signoff sim -j 4
+signoff/etavolt.toml bias_loop`` at the four corners).
