@@ -10,6 +10,11 @@ vcc vcc 0 {vcc}
 rsrc pin 0 50
 rload pout 0 50
 
+* start the operating points near the bias point
+* From zero the first one diverges at slow_hot. The nodesets are released after the first
+* iteration, so they do not move the result.
+.nodeset v(xdut.pbias)={vdd-0.39} v(xdut.xbias.base)=0.7 v(xdut.iref_cb)=0.84 v(xdut.iref_ef)={vdd-0.13}
+
 .control
 setplot const
 let ic1_50 = 0

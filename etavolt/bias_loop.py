@@ -127,10 +127,10 @@ wrdata startup_{name}.txt loop_real loop_imag
 .include {netlist}
 {includes}
 
-* Tighten reltol and raise gmin to 1e-10 S, because the operating point ends in NaN or in a
-* transient op at some hot and cold corners without them. Adding rshunt as well makes slow HBT
-* with fast rppd at 85 C hang.
-.option reltol=1e-4 gmin=1e-10
+* Tighten reltol to 1e-5 and raise gmin to 1e-10 S, because the operating point ends in NaN or
+* in a transient op at some hot and cold corners without them (code 1111 at slow HBT, 1.32 V and
+* -20 C with 1e-4). Adding rshunt as well makes slow HBT with fast rppd at 85 C hang.
+.option reltol=1e-5 gmin=1e-10
 
 * Start the cores near their running state, because from zero the slow_hot operating point
 * diverges in the HBTs' self-heating.

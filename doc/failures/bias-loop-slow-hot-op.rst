@@ -93,3 +93,11 @@ run by hand with the dummies taken out). The deck now also gives
 both reference outputs, and all four corners converge to the loop gains that
 the deck found before (-9.77 dB at tt, ``signoff sim -j 4
 signoff/etavolt.toml bias_loop`` at the four corners).
+
+The crossing slow_cold_hv then fell back to a transient op at code 1111 with
+or without the nodesets (``signoff sim -j 1 bench/crossings.toml bias_loop
+--corner slow_cold_hv``). On a copy of its deck, gmin of 1e-9, 1e-11,
+``rshunt=1e12`` and reltol of 1e-5 each converged there, and reltol of 1e-5
+with gmin of 1e-10 was kept, since it converged at all four corners and all
+six crossings with the loop gains unchanged to 0.1 mdB (``signoff sim -j 6
+bench/crossings.toml bias_loop`` at the ten points, 2026-12-25).
