@@ -363,3 +363,24 @@ commit c64a2a0, and from ``make grid`` (grid note), all run on 2026-12-24.
        the extraction, and the grid note records K from 1 to 60 GHz with
        the schematic's beside it.
      - ``k`` and ``delta`` rows; grid note
+
+Review of the drawn macro
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 49
+     - The macro's wiring on the RF pins (3.8 fF on the tank) put S21 at
+       8.13 dB at slow_hot, unseen because the fixture left those pins
+       bare and the macro's extraction joined Q1 into one Nx = 8 device.
+     - high
+     - Fixture loads every RF pin, units are written as drawn, Q1 has
+       seven units, L_C1 is 0.665 nH.
+     - ``s21``, ``npn_forms``, ``macro_s21``; grid note

@@ -7,7 +7,7 @@ process (ss with worst-case HBT, rppd and MIM; tt; ff with best-case) by
 supply (1.08, 1.2 and 1.32 V on VDD and VCC) by temperature (-20, 27 and
 85 C). You run it with::
 
-    make grid            # GRID_JOBS=3 by default, about 15 minutes on 8 cores
+    make grid            # GRID_JOBS=3 by default, about 35 minutes on 8 cores
 
 which runs the sparam and noise benches of ``bench/grid.toml`` at every point,
 each after the production trim at 27 C and 1.2 V, and writes
@@ -42,7 +42,7 @@ S22 is printed for its stretch row.
 Record
 ------
 
-.. list-table:: Extracted core over the PVT grid (make grid on commit c64a2a0, 2026-12-24)
+.. list-table:: Extracted core over the PVT grid (make grid on commit b51c839, 2026-12-25)
    :header-rows: 1
 
    * - Process
@@ -60,336 +60,340 @@ Record
    * - ss
      - 1.08
      - -20
-     - 422
-     - 2353
-     - 12.04
-     - -14.21
-     - 5.94
+     - 408
+     - 2328
+     - 11.66
+     - -14.55
+     - 6.11
      - 0.833
-     - -7.41
-     - 3.79
-     - none
-   * - ss
-     - 1.08
-     - 27
-     - 512
-     - 2469
-     - 11.36
-     - -14.11
-     - 5.84
-     - 0.833
-     - -7.34
-     - 4.25
-     - none
-   * - ss
-     - 1.08
-     - 85
-     - 621
-     - 2550
-     - 10.46
-     - -14.26
-     - 5.91
-     - 0.832
-     - -7.46
-     - 4.79
-     - s21_min_db 10.5
-   * - ss
-     - 1.2
-     - -20
-     - 440
-     - 2871
-     - 12.63
-     - -13.49
-     - 5.59
-     - 0.834
-     - -7.05
-     - 3.75
-     - none
-   * - ss
-     - 1.2
-     - 27
-     - 528
-     - 3156
-     - 12.05
-     - -13.53
-     - 5.43
-     - 0.834
-     - -6.85
-     - 4.23
-     - none
-   * - ss
-     - 1.2
-     - 85
-     - 636
-     - 3274
-     - 11.17
-     - -13.76
-     - 5.47
-     - 0.834
-     - -6.91
-     - 4.79
-     - none
-   * - ss
-     - 1.32
-     - -20
-     - 453
-     - 2992
-     - 12.65
-     - -13.00
-     - 5.38
-     - 0.834
-     - -6.98
-     - 3.71
-     - none
-   * - ss
-     - 1.32
-     - 27
-     - 541
-     - 3318
-     - 12.46
-     - -13.10
-     - 5.24
-     - 0.835
-     - -6.77
-     - 4.21
-     - none
-   * - ss
-     - 1.32
-     - 85
-     - 648
-     - 3635
-     - 11.63
-     - -13.37
-     - 5.24
-     - 0.835
-     - -6.70
-     - 4.79
-     - none
-   * - tt
-     - 1.08
-     - -20
-     - 410
-     - 2761
-     - 11.84
-     - -13.26
-     - 4.58
-     - 0.853
-     - -5.94
-     - 3.53
-     - none
-   * - tt
-     - 1.08
-     - 27
-     - 498
-     - 3054
-     - 12.07
-     - -13.00
-     - 4.40
-     - 0.854
-     - -5.72
-     - 3.96
-     - none
-   * - tt
-     - 1.08
-     - 85
-     - 607
-     - 3301
-     - 12.23
-     - -12.89
-     - 4.35
-     - 0.854
-     - -5.63
-     - 4.47
-     - none
-   * - tt
-     - 1.2
-     - -20
-     - 426
-     - 3105
-     - 11.95
-     - -12.64
-     - 4.33
-     - 0.854
-     - -5.73
-     - 3.48
-     - none
-   * - tt
-     - 1.2
-     - 27
-     - 514
-     - 3516
-     - 12.16
-     - -12.54
-     - 4.17
-     - 0.855
-     - -5.49
+     - -7.75
      - 3.93
      - none
-   * - tt
-     - 1.2
-     - 85
-     - 621
-     - 3913
-     - 12.35
-     - -12.53
-     - 4.05
-     - 0.855
-     - -5.30
-     - 4.46
-     - none
-   * - tt
-     - 1.32
-     - -20
-     - 439
-     - 3234
-     - 11.95
-     - -12.23
-     - 4.18
-     - 0.854
-     - -5.68
-     - 3.45
-     - none
-   * - tt
-     - 1.32
-     - 27
-     - 526
-     - 3636
-     - 12.14
-     - -12.19
-     - 3.99
-     - 0.855
-     - -5.42
-     - 3.90
-     - none
-   * - tt
-     - 1.32
-     - 85
-     - 633
-     - 4053
-     - 12.29
-     - -12.24
-     - 3.91
-     - 0.855
-     - -5.25
-     - 4.44
-     - none
-   * - ff
-     - 1.08
-     - -20
-     - 409
-     - 3150
-     - 11.11
-     - -12.05
-     - 3.42
-     - 0.875
-     - -4.53
-     - 3.28
-     - none
-   * - ff
+   * - ss
      - 1.08
      - 27
      - 497
-     - 3618
-     - 11.39
-     - -11.79
-     - 3.19
-     - 0.875
-     - -4.26
-     - 3.69
+     - 2453
+     - 11.78
+     - -14.29
+     - 5.96
+     - 0.833
+     - -7.65
+     - 4.38
      - none
-   * - ff
+   * - ss
      - 1.08
      - 85
-     - 608
-     - 4075
-     - 11.64
-     - -11.60
-     - 3.07
-     - 0.875
-     - -4.10
-     - 4.17
-     - none
-   * - ff
+     - 607
+     - 2540
+     - 11.01
+     - -14.25
+     - 5.98
+     - 0.833
+     - -7.74
+     - 4.92
+     - nf_db 4.92
+   * - ss
      - 1.2
      - -20
-     - 425
-     - 3447
-     - 11.20
-     - -11.53
-     - 3.23
-     - 0.875
-     - -4.37
-     - 3.23
+     - 426
+     - 2807
+     - 11.86
+     - -13.78
+     - 5.75
+     - 0.834
+     - -7.39
+     - 3.89
      - none
-   * - ff
+   * - ss
      - 1.2
      - 27
-     - 513
-     - 3957
-     - 11.44
-     - -11.40
-     - 3.01
-     - 0.876
-     - -4.09
-     - 3.66
+     - 514
+     - 3110
+     - 12.03
+     - -13.69
+     - 5.56
+     - 0.834
+     - -7.15
+     - 4.37
      - none
-   * - ff
+   * - ss
      - 1.2
      - 85
      - 622
-     - 4493
-     - 11.68
-     - -11.31
-     - 2.86
+     - 3253
+     - 11.72
+     - -13.75
+     - 5.55
+     - 0.834
+     - -7.16
+     - 4.92
+     - nf_db 4.92
+   * - ss
+     - 1.32
+     - -20
+     - 439
+     - 2924
+     - 11.88
+     - -13.27
+     - 5.56
+     - 0.834
+     - -7.33
+     - 3.85
+     - none
+   * - ss
+     - 1.32
+     - 27
+     - 526
+     - 3259
+     - 12.04
+     - -13.26
+     - 5.37
+     - 0.835
+     - -7.08
+     - 4.34
+     - none
+   * - ss
+     - 1.32
+     - 85
+     - 635
+     - 3590
+     - 12.09
+     - -13.38
+     - 5.34
+     - 0.835
+     - -6.97
+     - 4.92
+     - nf_db 4.92
+   * - tt
+     - 1.08
+     - -20
+     - 419
+     - 2808
+     - 11.32
+     - -12.64
+     - 4.71
+     - 0.854
+     - -6.13
+     - 3.58
+     - none
+   * - tt
+     - 1.08
+     - 27
+     - 512
+     - 3098
+     - 11.57
+     - -12.33
+     - 4.52
+     - 0.854
+     - -5.94
+     - 4.01
+     - none
+   * - tt
+     - 1.08
+     - 85
+     - 628
+     - 3342
+     - 11.78
+     - -12.12
+     - 4.41
+     - 0.854
+     - -5.85
+     - 4.51
+     - none
+   * - tt
+     - 1.2
+     - -20
+     - 437
+     - 3181
+     - 11.46
+     - -12.06
+     - 4.45
+     - 0.855
+     - -5.90
+     - 3.54
+     - none
+   * - tt
+     - 1.2
+     - 27
+     - 529
+     - 3606
+     - 11.71
+     - -11.88
+     - 4.22
+     - 0.855
+     - -5.63
+     - 3.98
+     - none
+   * - tt
+     - 1.2
+     - 85
+     - 644
+     - 4011
+     - 11.93
+     - -11.77
+     - 4.09
+     - 0.855
+     - -5.45
+     - 4.50
+     - none
+   * - tt
+     - 1.32
+     - -20
+     - 450
+     - 3314
+     - 11.47
+     - -11.66
+     - 4.31
+     - 0.855
+     - -5.84
+     - 3.50
+     - none
+   * - tt
+     - 1.32
+     - 27
+     - 541
+     - 3732
+     - 11.69
+     - -11.56
+     - 4.08
+     - 0.855
+     - -5.57
+     - 3.95
+     - none
+   * - tt
+     - 1.32
+     - 85
+     - 656
+     - 4169
+     - 11.89
+     - -11.51
+     - 3.96
+     - 0.855
+     - -5.40
+     - 4.49
+     - none
+   * - ff
+     - 1.08
+     - -20
+     - 414
+     - 3206
+     - 10.69
+     - -11.54
+     - 3.61
+     - 0.875
+     - -4.63
+     - 3.34
+     - s21_min_db 10.7
+   * - ff
+     - 1.08
+     - 27
+     - 507
+     - 3684
+     - 10.98
+     - -11.22
+     - 3.34
+     - 0.875
+     - -4.35
+     - 3.75
+     - s21_min_db 11
+   * - ff
+     - 1.08
+     - 85
+     - 624
+     - 4148
+     - 11.26
+     - -10.97
+     - 3.16
      - 0.876
-     - -3.89
-     - 4.15
+     - -4.16
+     - 4.22
+     - none
+   * - ff
+     - 1.2
+     - -20
+     - 432
+     - 3517
+     - 10.80
+     - -11.04
+     - 3.43
+     - 0.876
+     - -4.46
+     - 3.29
+     - s21_min_db 10.8
+   * - ff
+     - 1.2
+     - 27
+     - 523
+     - 4050
+     - 11.06
+     - -10.85
+     - 3.16
+     - 0.876
+     - -4.17
+     - 3.71
+     - none
+   * - ff
+     - 1.2
+     - 85
+     - 639
+     - 4612
+     - 11.32
+     - -10.69
+     - 2.95
+     - 0.876
+     - -3.93
+     - 4.20
      - none
    * - ff
      - 1.32
      - -20
-     - 438
-     - 3605
-     - 11.22
-     - -11.18
-     - 3.11
+     - 444
+     - 3678
+     - 10.84
+     - -10.69
+     - 3.30
      - 0.876
-     - -4.29
-     - 3.20
-     - none
+     - -4.37
+     - 3.26
+     - s21_min_db 10.8
    * - ff
      - 1.32
      - 27
-     - 525
-     - 4099
-     - 11.42
-     - -11.12
-     - 2.90
+     - 536
+     - 4195
+     - 11.05
+     - -10.58
+     - 3.04
      - 0.876
-     - -4.03
-     - 3.63
+     - -4.09
+     - 3.69
      - none
    * - ff
      - 1.32
      - 85
-     - 634
-     - 4622
-     - 11.62
-     - -11.08
-     - 2.75
+     - 652
+     - 4746
+     - 11.28
+     - -10.47
+     - 2.85
      - 0.876
-     - -3.83
-     - 4.13
+     - -3.88
+     - 4.18
      - none
 
-Every point was run on 2026-12-24 on commit c64a2a0. One point misses a
-target: S21 at ss, 1.08 V, 85 C (the slow_hot corner) is 10.46 dB at 30 GHz,
-against 11 dB, while it meets the specification's 10 dB. The failure note "S21
-target on the compact core" gives the cause and the attempts, and
-``signoff/pending`` lists the miss. NF is at most 4.79 dB (ss, 1.2 V, 85 C),
-S11 at most -11.08 dB, K at least 2.75 and abs(delta) at most 0.876 at every
-point. IC2 runs from 2.35 mA (ss, 1.08 V, -20 C), the floor at which S21, NF
-and K still hold, to 4.62 mA (ff, 1.32 V, 85 C).
+Every point was run on 2026-12-25 on commit b51c839, with the top level's
+wiring on the RF pins in the route fixture. Every point meets the
+specification's limits. Seven points miss a target. S21 is 10.69 to 10.98 dB
+against 11 dB at four ff points, where the 26 GHz edge binds (ff at -20 C and
+1.08, 1.2 and 1.32 V, and at 1.08 V and 27 C), while the ss points hold at
+least 11.01 dB at their 30 GHz edge. NF is 4.92 dB against 4.8 dB at the three
+ss points at 85 C, under the specification's 5.0 dB. The failure note "S21
+with the macro's wiring on the RF pins" gives the cause and the attempts, and
+``signoff/pending`` lists both misses. S11 is at most -10.47 dB, K at least
+2.85 and abs(delta) at most 0.876 at every point. IC2 runs from 2.33 mA (ss,
+1.08 V, -20 C), the floor at which S21, NF and K still hold, to 4.75 mA (ff,
+1.32 V, 85 C).
 
 The grid was not run with mismatch samples. The crossings of process against
 passives are in the crossings note.
@@ -398,12 +402,15 @@ Stability with and without the wiring
 -------------------------------------
 
 The core's sizes are centred on its extraction, so K is read there. The
-schematic with no wiring (``signoff sim --schematic``) is the zero-wiring
-bound. The table gives K from the sparam bench's Touchstone files, printed by
-``python -m etavolt.grid k SCHEMATIC EXTRACTED`` on runs of 2026-12-24 on
-commit c64a2a0 (the extracted files from ``signoff run -j 8
-signoff/etavolt.toml``, the schematic ones from ``signoff sim --samples 0
---schematic signoff/etavolt.toml sparam --corner CORNER``).
+schematic with no wiring (``signoff sim --schematic``, with the route
+fixture's loads taken out) is the zero-wiring bound, and the extraction with
+the core's own wiring but none of the top level's lies between the two. The
+table gives K from the sparam bench's Touchstone files, printed by ``python -m
+etavolt.grid k`` on runs of 2026-12-25 on commit b51c839: the extracted files
+from ``signoff sim -j 6 signoff/etavolt.toml sparam noise`` at the four
+corners, the other two from ``signoff sim --samples 0 [--schematic]
+signoff/etavolt.toml sparam --corner tt,fast_cold`` on a scratch copy of
+``bench/routes.sp`` with ``route_loads`` set to 0.
 
 .. list-table::
    :header-rows: 1
@@ -416,42 +423,61 @@ signoff/etavolt.toml``, the schematic ones from ``signoff sim --samples 0
      - K at 40 GHz
      - K at 60 GHz
    * - tt, extracted
-     - 4.17
-     - 28.40 GHz
-     - 4.34
-     - 24.7
-     - 46.6
-     - 109
+     - 4.22
+     - 28.70 GHz
+     - 4.73
+     - 25.2
+     - 49
+     - 117
+   * - tt, core's wiring only
+     - 3.29
+     - 29.95 GHz
+     - 6.92
+     - 15.1
+     - 34.2
+     - 93.6
    * - tt, schematic
-     - 3.46
-     - 33.40 GHz
-     - 41
-     - 5.08
-     - 22.3
-     - 104
+     - 2.24
+     - 35.35 GHz
+     - 66.5
+     - 2.31
+     - 10.7
+     - 79.2
    * - fast_cold, extracted
-     - 3.11
-     - 29.55 GHz
-     - 5.68
-     - 18.0
-     - 39.7
-     - 105
-   * - fast_cold, schematic
-     - 1.89
-     - 35.30 GHz
-     - 75.3
-     - 1.97
+     - 3.30
+     - 29.75 GHz
+     - 6.93
+     - 19.2
+     - 43.6
+     - 117
+   * - fast_cold, core's wiring only
+     - 2.43
+     - 31.15 GHz
      - 12.7
-     - 105
+     - 9.81
+     - 28.4
+     - 91.2
+   * - fast_cold, schematic
+     - 0.777
+     - 37.35 GHz
+     - 116
+     - 4.56
+     - 3.99
+     - 79.7
 
-The drawn core of commit 3a02632 had K of -2.5 at 39.7 GHz on the schematic at
-tt. R_O of 7.3 ohm and two Q2 units keep the schematic's K above 1.3 at both
-corners, so the core is stable with any wiring between none and the drawn
-amount.
+The drawn macro holds K above 3.2 at every corner and K above 2.8 at every
+grid point, and the core with its own wiring alone stays above 2.4. With no
+wiring at all the fast_cold schematic falls to 0.777 near 37 GHz, where the
+tank, with seven Q1 units and none of its 8.85 fF of wiring, resonates and
+its inductive side drives the follower's output resistance negative. Stability
+therefore rests on the core's own drawn wiring, which the wiring rows of
+``signoff/lna_core.toml`` bound from above but not from below. K between the
+core's wiring and none was not run.
 
 Crossings
 ---------
 
 The short benches were run again at the six crossings of process against
-passives on the same commit (crossings note). Every RF row and target holds
-there but S21's 11 dB target at slowhbt_fastrc_hot (10.68 dB).
+passives on commit 10e9970 (crossings note). Every specification row and the
+S21 target hold there (11.10 dB least), and NF misses its 4.8 dB target at
+slowhbt_fastrc_hot (4.87 dB).

@@ -36,14 +36,16 @@ R_E2 of 20 um, R_B2 halved and doubled, R_BR2 halved and doubled, C_IN of
 Floorplan
 ---------
 
-The input row holds Q1's eight units side by side at a pitch of 4.9 um, the
+The input row holds Q1's seven units side by side at a pitch of 4.9 um, the
 least pitch at which the kit's DRC deck passes three npn13G2 cells in a row
 (their substrate rings overlap, and at 4.895 um pSD.b and pSD.l fail). Qr1's
-four units stand two at each end of the row, in the same orientation. The trim
+four units stand two at each end of the row, in the same orientation, 6.51 um
+from Q1's end units, because R_E1 and R_B1 need that much room beside C_B1
+under the row. The script works the spacing out from their sizes. The trim
 sets IC1 on the tester against the VCC current, so it removes the mirror's
 static ratio error, including any that a gradient along the row puts between
 Q1 and Qr1. The mirror therefore needs only symmetry about Q1's centre, and
-with Qr1 out of the middle the row over Q1 is 34.3 um long instead of the 84 um
+with Qr1 out of the middle the row over Q1 is 29.4 um long instead of the 84 um
 of the interleaved row that the first drawing used.
 
 Above the row, each Q1 collector rises on one via of each level, on the
@@ -183,29 +185,30 @@ model of one Nx = 8 device is not that of eight unit cells (failure note
 bounds the figure at 0 in every configuration whose rules bench reads the
 netlist: ``lna_core``, ``bias_ptat``, ``trim_dac`` and ``etavolt_lna``.
 
-.. list-table:: ``npn_form_faults``, from ``signoff sim -j 1 --out build/forms/rulesN.CONFIG signoff/CONFIG.toml rules``
+.. list-table:: npn13G2 devices by Nx, drawn and simulated
    :header-rows: 1
 
    * - Configuration
-     - Drawn
-     - Commit 20b0895, signoff's joining
-     - Commit 7bcbfac, units as drawn
+     - Drawn and simulated
+     - ``npn_form_faults``
    * - ``lna_core``
-     - 15 of Nx 1
-     - 0
+     - 14 of Nx 1
      - 0
    * - ``bias_ptat``
      - 24 of Nx 1, 16 of Nx 8
-     - 9
      - 0
    * - ``trim_dac``
      - none
      - 0
-     - 0
    * - ``etavolt_lna``
-     - 39 of Nx 1, 16 of Nx 8
-     - 18
+     - 38 of Nx 1, 16 of Nx 8
      - 0
+
+The figures come from ``signoff run`` of ``signoff/lna_core.toml`` and
+``signoff/etavolt_lna.toml`` on commit 10e9970 and of
+``signoff/bias_ptat.toml`` and the rules bench of ``signoff/trim_dac.toml`` on
+commit 7bcbfac (the bias core and the DAC have not changed since), each after
+``make merged``.
 
 The tests in ``tests/test_layout_rules.py`` build small layouts with known
 answers at run time and need ``PYTHON_EXE``, like the script.
@@ -258,9 +261,9 @@ pad is left off ``emit1``. The ``[[fault]]`` entry rebuilds the drawing with
 Results
 -------
 
-Every figure in this section comes from one run of ``signoff run -j 2
-signoff/lna_core.toml`` after ``make layout`` on 2026-12-24, on commit
-c64a2a0 (15 npn13G2 units, 179.1 by 138.5 um, 24,802 um2 of device area as
+Every figure in this section comes from one run of ``signoff run -v -j 1
+signoff/lna_core.toml`` after ``make merged`` on 2026-12-25, on commit
+10e9970 (14 npn13G2 units, 177.4 by 138.5 um, 24,569 um2 of device area as
 LVS counts it, against 263.7 by 117.2 um and 30,901 um2 for the interleaved
 drawing of commit 3a02632). The run ended SIGNOFF PASS.
 
@@ -274,7 +277,7 @@ drawing of commit 3a02632). The run ended SIGNOFF PASS.
    * - LVS
      - match
    * - Extraction
-     - 239.0 fF of wiring capacitance, no resistance (parasitics "c")
+     - 237.3 fF of wiring capacitance, no resistance (parasitics "c")
    * - Planted fault
      - caught by LVS
 
@@ -286,7 +289,7 @@ drawing of commit 3a02632). The run ended SIGNOFF PASS.
      - Drawn core
    * - ``lub_max_um``, greatest distance to a substrate tie
      - at most 20 um
-     - 10.91 um
+     - 10.89 um
    * - ``m1_faults`` (least space beside wide Metal1)
      - 0
      - 0
@@ -306,11 +309,11 @@ drawing of commit 3a02632). The run ended SIGNOFF PASS.
      - Interleaved drawing
    * - tank
      - at most 10 fF
-     - 9.81 fF
+     - 8.85 fF
      - 24.08 fF
    * - follower's base side (b2_in, b2)
      - at most 8 fF
-     - 7.45 fF
+     - 7.53 fF
      - 21.15 fF
    * - follower's output (e2, emit)
      - at most 25 fF
@@ -318,7 +321,7 @@ drawing of commit 3a02632). The run ended SIGNOFF PASS.
      - 95.72 fF
    * - emit1
      - printed
-     - 12.28 fF
+     - 11.41 fF
      - 18.84 fF
    * - rfin
      - printed
@@ -338,7 +341,7 @@ sides, and C_E2 (9 um) was added under C_OUT, right of C_VDD, with its top
 plate joined to C_OUT's and its bottom plate to C_VDD's.
 
 The core gain bench (``layout/core_gain.sp``) drives the extracted core alone
-with the bench inductors of ``bench/dut.sp`` (L_E1 0.5 nH, L_C1 0.682 nH,
+with the bench inductors of ``bench/dut.sp`` (L_E1 0.5 nH, L_C1 0.665 nH,
 L_E2 0.2 nH), the pad and bump models, 50 ohm ports, and fixed reference
 currents of 105 uA and 310 uA, near the trim DAC's output at its nominal code
 0111. Its row, ``core_peak_gain``, asks only that the extracted core still
@@ -355,23 +358,26 @@ whole LNA in ``signoff/etavolt.toml``.
      - IC1
      - IC2
    * - tt
-     - 16.84 dB
-     - 28.5 GHz
-     - 16.46 dB
-     - 529 uA
+     - 17.74 dB
+     - 30 GHz
+     - 14.32 dB
+     - 527 uA
      - 3786 uA
    * - slow_hot
-     - 13.40 dB
-     - 27.5 GHz
-     - 13.13 dB
-     - 518 uA
+     - 14.13 dB
+     - 29 GHz
+     - 13.62 dB
+     - 514 uA
      - 3268 uA
    * - fast_cold
-     - 19.84 dB
-     - 30 GHz
-     - 16.65 dB
-     - 534 uA
+     - 20.86 dB
+     - 31.5 GHz
+     - 13.79 dB
+     - 533 uA
      - 4469 uA
+
+The bench holds none of the macro's wiring on the tank, so its band sits
+about a gigahertz above the whole LNA's.
 
 IC2 is higher here than in the whole LNA, because the fixed 310 uA does not
 sag with the DAC's iref_ef output.
@@ -632,15 +638,15 @@ metal of Metal1 to TopMetal2 as an obstruction.
    * - rfout
      - output, analog
      - TopMetal2
-     - 197.10, 239.16 to 227.10, 269.16
+     - 195.42, 239.16 to 225.42, 269.16
    * - vdd
      - inout, power
      - TopMetal2
-     - 144.50, 189.83 to 174.50, 219.83
+     - 142.82, 189.83 to 172.82, 219.83
    * - vss
      - inout, ground
      - TopMetal2
-     - 197.10, 140.28 to 227.10, 170.28
+     - 195.42, 140.28 to 225.42, 170.28
    * - emit1
      - inout, analog
      - Metal4
@@ -652,11 +658,11 @@ metal of Metal1 to TopMetal2 as an obstruction.
    * - tank
      - inout, analog
      - TopMetal2
-     - 108.56, 276.76 to 110.56, 278.76
+     - 105.27, 276.76 to 107.27, 278.76
    * - emit
      - inout, analog
      - TopMetal2
-     - 187.94, 276.76 to 189.94, 278.76
+     - 186.26, 276.76 to 188.26, 278.76
    * - efoot2
      - inout, analog
      - TopMetal2
@@ -670,19 +676,35 @@ Route loads
 -----------
 
 ``design/etavolt_lna.sp`` holds only the three blocks, because LVS refuses
-ideal capacitors. The top level's own routes load pbias, iref_cb and iref_ef
-in the benches instead, from ``bench/routes.sp`` (included by
-``bench/dut.sp`` and the model's decks, and left out where a configuration
-extracts the whole macro, by ``route_loads = 0``). ``make route-loads``
-extracts the macro and the three blocks and prints each route's capacitance
-as the macro's less the blocks' own on the same net
-(``python -m etavolt.route_loads``): 4.7 fF on pbias, 10.7 fF on iref_cb and
-22.0 fF on iref_ef, the values in ``bench/routes.sp``. It also prints what the
-top level adds on the RF pins, which the benches of ``signoff/etavolt.toml``
-do not load: 6.4 fF on rfin, 4.1 fF on emit1, 2.9 fF on efoot, 3.8 fF on the
-tank, 0.4 fF on emit, 9.3 fF on efoot2 and 5.7 fF on rfout (run on commit
-b8f5ece, 2026-12-24). Those are judged by the sparam rows of
-``signoff/etavolt_lna.toml`` on the whole macro.
+ideal capacitors. The top level's own wiring loads the benches instead, from
+``bench/routes.sp`` (included by ``bench/dut.sp`` and the model's decks, and
+left out where a configuration extracts the whole macro, by ``route_loads =
+0``): the routes between the blocks on pbias, iref_cb and iref_ef, and the
+wiring that carries the core's RF pins to the bump landings and the inductor
+pins. ``make route-loads`` extracts the macro and the three blocks and prints
+each as the macro's capacitance less the blocks' own on the same net
+(``python -m etavolt.route_loads``). On commit b51c839 (2026-12-25) it gave
+the values in ``bench/routes.sp``:
+
+.. list-table:: Top-level wiring, from make route-loads
+   :header-rows: 1
+
+   * - Net
+     - Capacitance
+   * - pbias, iref_cb, iref_ef
+     - 4.7, 10.7 and 21.9 fF
+   * - rfin, emit1, efoot
+     - 6.4, 4.1 and 2.9 fF
+   * - tank, emit
+     - 3.8 and 0.4 fF
+   * - efoot2, rfout
+     - 9.4 and 5.7 fF
+
+Each is a capacitor to ground in the fixture, so the coupling between the
+routes is not modelled there. The tank's share comes from its 51.5 um
+TopMetal2 route to the top edge, and it sets where the band sits (failure note
+"S21 with the macro's wiring on the RF pins"). The macro's own rows judge the
+whole extraction, couplings included.
 
 Checks
 ------
@@ -700,11 +722,12 @@ Results
 -------
 
 ``signoff run -j 4 signoff/etavolt_lna.toml`` after ``make merged`` on
-2026-12-24 on commit a8cde18 ended SIGNOFF PASS: DRC clean, LVS 119 devices
-and 13 ports matched against the four schematics, the LEF check (285.62 by
+2026-12-25 on commit 10e9970 ended SIGNOFF PASS: DRC clean, LVS matched
+against the four schematics with 13 ports, the LEF check (285.62 by
 278.76 um, 13 pins, no piece of metal under neither a pin nor an
-obstruction), 2,267 fF of extracted wiring, and the rows below, each on the
-macro extracted whole after the production trim.
+obstruction), and the rows below, each on the macro extracted whole after the
+production trim. The figures were printed by ``signoff run -v --only spec``
+of the same configuration on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -717,28 +740,28 @@ macro extracted whole after the production trim.
      - fast_cold
    * - ``function``, transient gain at 28 GHz (dB)
      - at least 10
-     - 16.10
+     - 16.34
      -
-     - 13.93
-     - 15.92
+     - 13.94
+     - 15.61
    * - ``macro_s21``, least from 26 to 30 GHz (dB)
      - at least 10
-     - 11.69
-     - 11.60
-     - 11.33
-     - 11.20
+     - 11.68
+     - 11.62
+     - 11.07
+     - 10.80
    * - ``macro_s11``, greatest from 26 to 30 GHz (dB)
      - at most -8
-     - -12.04
-     - -14.09
-     - -13.81
-     - -10.44
+     - -11.94
+     - -14.58
+     - -14.25
+     - -10.77
    * - ``macro_k``, least from 1 to 60 GHz
      - at least 1
-     - 4.00
-     - 5.54
-     - 5.44
-     - 3.21
+     - 4.20
+     - 6.08
+     - 5.95
+     - 3.28
    * - ``macro_delta``, greatest from 1 to 60 GHz
      - at most 1
      - 0.855
@@ -747,30 +770,19 @@ macro extracted whole after the production trim.
      - 0.876
    * - S22, greatest from 26 to 30 GHz (dB), printed
      -
-     - -5.77
-     - -7.83
-     - -7.89
-     - -4.50
-   * - ``latch_up_tie`` (um) and the three spacing rows (faults)
+     - -5.63
+     - -7.75
+     - -7.74
+     - -4.38
+   * - ``latch_up_tie`` (um), the three spacing rows and ``npn_forms``
      - at most 20, 0
-     - 10.91; 0, 0, 0
+     - 10.89; 0, 0, 0; 0
      -
      -
      -
 
-These rows were simulated on a netlist in which signoff's extraction had
-written Q1's eight units as one Nx = 8 device, with about 4.6 fF less on the
-tank (failure note "Parallel npn13G2 units simulated as one device"). They
-have not been run again on the netlist with the units as drawn.
-
-Against the core with the bench's pads alone (README's results), the macro
-loses 0.25 dB of gain at 28 GHz at tt and 0.5 dB of S21 at tt, and gains
-1.0 dB of S21 at slow_hot, where the band's binding edge is 30 GHz. The
-difference is the wiring that the top level adds on the RF pins (Route
-loads above); which of those loads moves which band edge was not run. The
-locked rows of ``signoff/etavolt.toml`` judge the core with the bench's pads,
-as the architecture's Layout section lays out, so the macro's own rows stand
-beside them.
+The macro extracted whole and the core with the top level's wiring from the
+fixture (README, results) agree within 0.07 dB of least S21 at every corner.
 
 Not checked on the new drawings
 -------------------------------
@@ -798,10 +810,11 @@ current and its spread.
 
 ``signoff extract`` writes npn13G2 units that share all four nets as one
 device whenever their count equals an Nx that the cell's schematic uses
-somewhere. In the macro, whose schematic holds the bias core's Nx = 8
-devices, Q1's eight units and the bias core's eight shorted dummy units each
-came out as one device of nx=8. After the joining, ``make merged`` therefore
-runs ``python -m etavolt.npn_units CONFIG JOINED OUTPUT``, which flattens the
+somewhere. The macro's schematic holds the bias core's Nx = 8 devices, so the
+bias core's eight shorted dummy units come out as one device of nx=8, in the
+macro and in the bias core's own extraction alike (failure note "Parallel
+npn13G2 units simulated as one device"). After the joining, ``make merged``
+therefore runs ``python -m etavolt.npn_units CONFIG JOINED OUTPUT``, which flattens the
 cell's schematic as its configuration lists it, naming an inner net x1/n as
 x1_n as signoff does, and writes each group of npn13G2 on the same four nets
 as that group's schematic devices. Every other line is kept. Netgen cannot
@@ -823,10 +836,5 @@ rules bench's count by Nx checks them against the drawing.
 ``signoff/etavolt.toml``, ``signoff/bias_ptat.toml`` and
 ``signoff/etavolt_lna.toml`` name the joined netlists in their ``extracted``
 keys. signoff requires such a netlist to match the schematic and to hold at
-least half of the capacitance of its own extraction. On commit 7bcbfac
-``make merged`` wrote Q1 in ``build/merged/etavolt_lna.spice`` as eight nx=1
-lines and both dummy rows as eight, ``signoff run -j 2 signoff/bias_ptat.toml``
-ended SIGNOFF PASS, and ``signoff run -j 2 signoff/etavolt_lna.toml --only
-drawn`` passed DRC, LVS (127 devices and 13 ports), extraction (2,267 fF) and
-the LEF check. The tests are in ``tests/test_merge_fingers.py`` and
-``tests/test_npn_units.py``.
+least half of the capacitance of its own extraction. The tests are in
+``tests/test_merge_fingers.py`` and ``tests/test_npn_units.py``.

@@ -815,9 +815,10 @@ Compact core
 ------------
 
 The core was redrawn compactly (see the layout note), which cut the wiring on
-the tank from 24 fF to 9.8 fF, behind C_IN from 21 fF to 7.5 fF and on the
+the tank from 24 fF to 8.85 fF, behind C_IN from 21 fF to 7.5 fF and on the
 follower's output node from 96 fF to 24.7 fF. The stages were then re-centred
-on that extraction with the follower bias above:
+on that extraction, with the follower bias above and the wiring that the
+macro adds on the RF pins (3.8 fF on the tank among them):
 
 .. list-table::
    :header-rows: 1
@@ -825,8 +826,14 @@ on that extraction with the follower bias above:
    * - Device
      - Value
      - Reason
+   * - Q1
+     - 7 units, Nx = 1 (was 8)
+     - takes about 2 fF of collector and 1 fF of strap off the tank, which gains about 0.45 dB at both band edges with the macro's wiring; NF at slow_hot is no worse once L_C1 is re-centred
+   * - R_Er1
+     - 3.47 kohm, 1 by 13.13 um (was 3.33 kohm)
+     - VT ln(74/26) for Q1's denser units, so that code 0111 stays nominal
    * - L_C1
-     - 0.682 nH (was 0.4145 nH)
+     - 0.665 nH (was 0.4145 nH)
      - centres the band between the 30 GHz edge at slow_hot and the 26 GHz edge at fast_cold over the mismatch samples
    * - C_IN
      - 0.15 pF, 10 um (was 0.49 pF)
@@ -844,5 +851,6 @@ on that extraction with the follower bias above:
 The variants tried on the way (C_IN of 18, 14, 12 and 10 um, R_S of 16, 26
 and 35 ohm, R_O of 11 and 7 ohm, IC2 of 3.0 to 3.5 mA, C_E2 of 8 and 9 um and
 L_C1 from 0.61 to 0.71 nH) are in the failure note "S21 target on the compact
-core". The figures of the committed design over the sign-off corners are in
+core", and those for the macro's wiring in the failure note "S21 with the
+macro's wiring on the RF pins". The figures of the committed design over the sign-off corners are in
 the README, and over the 27-point PVT grid in the grid note.

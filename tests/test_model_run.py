@@ -176,15 +176,15 @@ def test_model_matches_its_equations(tmp_path, fitted):
         assert row["nf_db"] == pytest.approx(nf, abs=1e-6)
 
 
-# Listed miss: on the compact core the model reads 3.61 dB against the noise bench's 3.93 dB.
-@pytest.mark.xfail(strict=True, reason="the model's NF is 0.32 dB optimistic at tt on the compact core, "
+# Listed miss: the model reads 3.59 dB against the noise bench's 3.98 dB.
+@pytest.mark.xfail(strict=True, reason="the model's NF is 0.39 dB optimistic at tt, "
                    "beyond the 0.3 dB allowed; it is on the pending list")
 def test_model_noise_figure_at_the_transistors_value(tmp_path, fitted):
-    # The noise bench gives 3.93 dB at tt on the extracted core. RB1 is not fitted, so allow 0.3 dB.
+    # The noise bench gives 3.98 dB at tt on the extracted core. RB1 is not fitted, so allow 0.3 dB.
     code = int(fitted["CODE_FIT"])
     point = (code, fitted["VDD_FIT"], fitted["VCC_FIT"], fitted["TEMP_FIT"], 28e9, -60.0)
     row = model_run.run_model(tmp_path, model_run.defparam_text(fitted), [point])[0]
-    assert row["nf_db"] == pytest.approx(3.93, abs=0.3)
+    assert row["nf_db"] == pytest.approx(3.98, abs=0.3)
 
 
 def test_model_current_follows_code_skew_and_temperature(tmp_path, fitted):

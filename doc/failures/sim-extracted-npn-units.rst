@@ -1,8 +1,8 @@
 Parallel npn13G2 units simulated as one device
 ==============================================
 
-Q1 is drawn as eight of the kit's npn13G2 unit cells (Nx = 1), and the
-schematic writes it the same way. In the macro's extraction,
+On commit 03c1f79 Q1 was drawn as eight of the kit's npn13G2 unit cells
+(Nx = 1), and the schematic wrote it the same way. In the macro's extraction,
 ``build/extracted/etavolt_lna.spice``, the eight units came out as one line::
 
     X1625 tank xcore_xcb_base emit1 vss npn13g2 nx=8
@@ -77,3 +77,9 @@ check.
 
 The macro's function and sparam rows were not run again on the corrected
 netlist. The figures in the layout note's macro results predate the fix.
+
+Q1 has since become seven units (failure note "S21 with the macro's wiring
+on the RF pins"). Seven is no Nx of the schematic, so signoff's own
+extraction now keeps them apart, but the bias core's eight dummy units are
+still joined there, and any later group whose count meets a schematic Nx
+would be too. The joined netlists and the row ``npn_forms`` cover both.

@@ -41,7 +41,7 @@ the blocks' extracted netlists.
 
 | Block | Ports | Contents |
 |---|---|---|
-| `cb_stage` | rfin emit1 efoot tank iref vss | input DC block (0.22 pF), Q1 (8 units), R_E1 with C_F1, reference Qr1 (4 units, each with its own degeneration), R_B1 and C_B1 |
+| `cb_stage` | rfin emit1 efoot tank iref vss | input DC block (0.22 pF), Q1 (7 units), R_E1 with C_F1, reference Qr1 (4 units, each with its own degeneration), R_B1 and C_B1 |
 | `ef_stage` | tank emit efoot2 rfout iref vdd vss | C_IN (0.15 pF), R_S (35 ohm), Q2 (2 units), R_O (7.3 ohm), emitter shunt C_E2 (0.12 pF), R_E2 with C_F2, reference Qr2, R_B2 of 10 kohm, C_OUT (3.46 pF) |
 | `lna_core` | rfin emit1 efoot tank emit efoot2 rfout iref_cb iref_ef vdd vss | the two RF stages, the drawn core |
 | `bias_ptat` | pbias vdd vss | delta-VBE core of 16 + 16 npn13G2 in a common-centroid array with dummies, the PTAT rppd as four matched segments, PMOS mirror interdigitated with dummies, start-up; drawn, 122.5 by 80.8 um |
@@ -49,7 +49,7 @@ the blocks' extracted netlists.
 | `etavolt_lna` | rfin emit1 efoot tank emit efoot2 rfout trim3 trim2 trim1 trim0 vdd vss | top level: the three drawn blocks, their routes, TopMetal2 bump landings for rfin, rfout, vdd and vss, the inductor and trim pins at the edge; drawn, 285.62 by 278.76 um, with a LEF abstract |
 
 The pins `emit1`, `efoot`, `tank`, `emit` and `efoot2` take the off-chip
-inductors L_E1 (0.5 nH from emit1 to efoot), L_C1 (0.682 nH from VCC to tank)
+inductors L_E1 (0.5 nH from emit1 to efoot), L_C1 (0.665 nH from VCC to tank)
 and L_E2 (0.2 nH from emit to efoot2). L_E2 is small so that its DC resistance
 is a small part of the follower's degeneration, and C_E2 resonates it near the
 band. Code 0111 is nominal (104 uA on iref_cb, 300 uA on iref_ef), and each
@@ -59,60 +59,52 @@ code step moves IC1 by about 3.4%. IC2 is about 3.5 mA at tt.
 
 Every figure below comes from the drawn blocks' extractions (capacitance
 only): `lna_core`, and `bias_ptat` and `trim_dac` with their MOS fingers
-joined by `make merged`, with the top level's route loads, the testbench's
-inductors, pads and bumps. Every figure was printed by `signoff run -j 6
-signoff/etavolt.toml` on 2026-12-24 on commit ee14e3d, which ended SIGNOFF
-PASS (later commits changed layout scripts without changing their GDS, the
-rules script and documents only). `signoff run` in `.ci/run` judges the same
+joined and their npn13G2 units written as drawn by `make merged`, with the
+top level's wiring on the routes between the blocks and on the core's RF pins
+(`bench/routes.sp`), and the testbench's inductors, pads and bumps. Every
+figure was printed by `signoff run -v -j 7 signoff/etavolt.toml` on
+2026-12-25 on commit 5e24b77, whose spec group passed every row (its planted
+faults were left to CI's run). `signoff run` in `.ci/run` judges the same
 benches. The RF and function benches run the production trim search at 27 C
 and 1.2 V first and then the corner. The trim rows are 20 mismatch samples at
 27 C and 1.2 V on each process corner, and the mismatch rows on S21 and NF
 are 5 samples each; the range of the samples is given. In the trim bench the
 controller's RTL sets the code through ngspice's d_cosim.
 
-Against the last run with the bias blocks as schematic (commit c64a2a0),
-every row keeps its verdict. S21 at slow_hot reads 10.38 dB against 10.45 dB,
-NF at slow_hot 4.83 dB against 4.79 dB, and S11 at fast_cold -10.91 dB
-against -11.18 dB; the 5-sample rows improved (S21 10.36 dB least against
-10.12 dB, NF 4.84 dB greatest against 4.90 dB). The spread of IC1 before trim
-is wider, most at tt (-6.6 to 11.8% against -3.1 to 4.9% over 20 samples),
-and the trim still brings every sample within 1.9% (see the trim range note,
-run E, for 300 samples a corner).
-
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | Bench |
 |---|---|---|---|---|---|---|
-| Transient gain at 28 GHz (dB) | at least 10 | 16.35 | 14.74 | 13.39 | 16.08 | function |
-| S21, least from 26 to 30 GHz (dB) | at least 10 | 12.17 | 11.92 | 10.38 | 11.32 | sparam |
-| S21 over 5 mismatch samples (dB), own row | at least 10 | | | 10.36 to 11.07 | 10.75 to 11.50 | sparam |
-| S11, greatest from 26 to 30 GHz (dB) | at most -8 | -12.55 | -14.70 | -14.58 | -10.91 | sparam |
-| Noise figure at 28 GHz (dB), from .noise | at most 5.0 | 3.93 | 3.83 | 4.83 | 3.17 | noise |
-| NF over 5 mismatch samples (dB), own row | at most 5.0 | | | 4.80 to 4.84 | | noise |
-| Rollett K, least from 1 to 60 GHz | above 1 | 4.14 | 6.00 | 5.95 | 3.08 | sparam |
-| \|delta\|, greatest from 1 to 60 GHz | below 1 | 0.855 | 0.833 | 0.832 | 0.876 | sparam |
-| S22, greatest from 26 to 30 GHz (dB), stretch | at most -8 | **-5.47** | **-7.42** | **-7.47** | **-4.26** | sparam |
-| Input 1 dB compression (dBm), stretch | at least -20 | **-20.80** | | | | p1db |
-| IC1 error after trim (%) | at most 5 | 0.00 to 1.64 | 0.08 to 1.89 | | 0.01 to 1.89 | trim |
-| IC1 error before trim (%), printed | | -6.6 to 11.8 | -15.2 to 1.7 | | 3.1 to 23.4 | trim |
+| Transient gain at 28 GHz (dB) | at least 10 | 16.36 | 15.06 | 13.92 | 15.66 | function |
+| S21, least from 26 to 30 GHz (dB) | at least 10 | 11.71 | 11.66 | 11.01 | 10.83 | sparam |
+| S21 over 5 mismatch samples (dB), own row | at least 10 | | | 10.11 to 11.31 | 10.32 to 11.34 | sparam |
+| S11, greatest from 26 to 30 GHz (dB) | at most -8 | -11.88 | -14.55 | -14.25 | -10.69 | sparam |
+| Noise figure at 28 GHz (dB), from .noise | at most 5.0 | 3.98 | 3.93 | 4.92 | 3.26 | noise |
+| NF over 5 mismatch samples (dB), own row | at most 5.0 | | | 4.86 to 4.94 | | noise |
+| Rollett K, least from 1 to 60 GHz | above 1 | 4.22 | 6.11 | 5.98 | 3.30 | sparam |
+| \|delta\|, greatest from 1 to 60 GHz | below 1 | 0.855 | 0.833 | 0.833 | 0.876 | sparam |
+| S22, greatest from 26 to 30 GHz (dB), stretch | at most -8 | **-5.63** | **-7.75** | **-7.74** | **-4.37** | sparam |
+| Input 1 dB compression (dBm), stretch | at least -20 | **-20.52** | | | | p1db |
+| IC1 error after trim (%) | at most 5 | 0.19 to 1.81 | 0.06 to 1.91 | | 0.07 to 1.88 | trim |
+| IC1 error before trim (%), printed | | -7.0 to 8.6 | -15.5 to -1.3 | | 2.8 to 19.9 | trim |
 | Controller's code less the RF benches' search code, own row | 0 | 0 | 0 | | 0 | trim |
-| Power after trim (mW) | at most 7.2 | 5.47 | | | | trim |
-| Model S21 error at 28 GHz (dB) | at most 1 | 0.10 | 0.09 | 0.06 | 0.06 | model |
-| Model S21 error at tt and 1.08 V, fitted at 1.2 V (dB), own row | at most 1 | 0.08 | | | | model_supply |
-| Model IE2 error at tt and 1.08 V, fitted at 1.2 V (%), own row | at most 5 | 0.86 | | | | model_supply |
-| Bias settling after the supply ramp (us) | at most 2 | 0.10 | 0.42 | 0.21 | 0.16 | startup |
-| IC1 at the end of the start-up run (uA) | at least 300 | 548 | 397 | 590 | 514 | startup |
+| Power after trim (mW) | at most 7.2 | 5.61 | | | | trim |
+| Model S21 error at 28 GHz (dB) | at most 1 | 0.12 | 0.09 | 0.05 | 0.09 | model |
+| Model S21 error at tt and 1.08 V, fitted at 1.2 V (dB), own row | at most 1 | 0.10 | | | | model_supply |
+| Model IE2 error at tt and 1.08 V, fitted at 1.2 V (%), own row | at most 5 | 0.79 | | | | model_supply |
+| Bias settling after the supply ramp (us) | at most 2 | 0.13 | 0.44 | 0.24 | 0.18 | startup |
+| IC1 at the end of the start-up run (uA) | at least 300 | 546 | 395 | 587 | 513 | startup |
 | IC1 ripple over the last us (%) | at most 1 | below 1e-4 | below 1e-4 | below 1e-4 | below 1e-4 | startup |
 | IC1 change, input open or grounded (%), own row | at most 1 | below 1e-5 | below 1e-5 | below 1e-5 | below 1e-5 | input_dc |
 | PTAT loop gain below unity (dB), own row | at least 6 | 9.77 | 9.73 | 9.74 | 9.80 | bias_loop |
 | Start-up loop gain below unity (dB), own row | at least 6 | 99.1 | 98.7 | 98.3 | 99.9 | bias_loop |
-| IC1 settling after a 0.12 V VDD step (ns), own row | at most 1000 | 93 | 180 | 125 | 87 | supply_step |
+| IC1 settling after a 0.12 V VDD step (ns), own row | at most 1000 | 94 | 182 | 126 | 88 | supply_step |
 | IC1 swing back after the step (%), own row | at most 1 | 0.004 | 0.005 | 0.004 | 0.004 | supply_step |
 | Start-up circuit draw after start (uA), own row | at most 2 | 0.60 | 0.48 | 0.34 | 0.96 | bias_chain |
 | Release from the zero state (us), own row | at most 2 | 0.018 | 0.127 | 0.110 | 0.008 | bias_chain |
-| iref_cb cell headroom at code 1111 (V), own row | at least 0 | 0.209 | 0.083 | 0.100 | 0.319 | bias_chain |
+| iref_cb cell headroom at code 1111 (V), own row | at least 0 | 0.205 | 0.080 | 0.095 | 0.315 | bias_chain |
 | iref_ef cell headroom at code 1000 (V), own row | at least 0 | 0.025 | -0.046 (printed) | -0.092 (printed) | 0.185 | bias_chain |
 | iref_ef cell headroom at code 1111 (V), printed | | -0.014 | -0.058 | -0.102 | 0.149 | bias_chain |
-| IC2 shift with a tenth of ind_q10's DC resistance (%), own row | within 10 | 1.96 | | | | inductor_dc |
-| Power with a tenth of ind_q10's DC resistance (mW), own row | at most 7.2 | 5.55 | | | | inductor_dc |
+| IC2 shift with a tenth of ind_q10's DC resistance (%), own row | within 10 | -0.71 | | | | inductor_dc |
+| Power with a tenth of ind_q10's DC resistance (mW), own row | at most 7.2 | 5.54 | | | | inductor_dc |
 
 The trim controller's rows need no corner of their own:
 
@@ -129,28 +121,30 @@ The trim controller's rows need no corner of their own:
 Figures in bold miss their limit, and both are stretch rows, listed in
 `signoff/pending` with the iref_ef headroom rows below. S22 misses
 because the follower runs at 3.5 mA and R_O of 7.3 ohm, which hold K and the
-iref_ef cells' headroom, and the input compression misses by 0.8 dB because
+iref_ef cells' headroom, and the input compression misses by 0.5 dB because
 the follower at that current clips before the input stage. The iref_ef cells
 leave saturation at the 1.08 V corners, where no size saturates them (VBE of
 Q2 and the follower's drops alone exceed what the cells allow), so their rows
-there are printed only and IC2 sags to 2.2 to 2.6 mA. Power is bounded at
-typical only. The drawn blocks' own checks each ended SIGNOFF PASS on
-2026-12-24: `signoff/lna_core.toml` (commit ee14e3d): DRC clean, LVS match,
-239 fF of extracted wiring, of which 9.8 fF sit on the tank, 7.5 fF behind
-C_IN and 24.7 fF on the follower's output node (own rows at most 10, 8 and
-25 fF, from the parasitics bench), the kit's LU.b and wide-metal spacing rules
-measured by `layout/rules.py`, and a peak gain of 13.4 to 19.8 dB for the core
-alone at tt, slow_hot and fast_cold; `signoff/bias_ptat.toml` and
-`signoff/trim_dac.toml` (commit bfed395): the PTAT core's current within
-0.55 to 4.84% of VT ln 8 / R without mismatch, and both DAC outputs' largest
-step error 0.09 LSB over 5 samples at three corners; and
-`signoff/etavolt_lna.toml` (commit a8cde18): the whole macro extracted gives
-13.93 to 16.10 dB of gain at 28 GHz and S21 of 11.20 to 11.69 dB from 26 to
-30 GHz over the corners, S11 at most -10.44 dB and K at least 3.21
-(see the layout note). The architecture's targets over the 27-point PVT grid
-are recorded in [the grid note](doc/grid.rst) by `make grid`. The points that
-miss a target are listed in `signoff/pending` under the project's own keys,
-and CI prints that list.
+there are printed only and IC2 sags to 2.3 to 2.5 mA. Power is bounded at
+typical only.
+
+The drawn blocks' own checks each ended SIGNOFF PASS: `signoff/lna_core.toml`
+(commit 10e9970, 2026-12-25): DRC clean, LVS match, 237 fF of extracted
+wiring, of which 8.85 fF sit on the tank, 7.5 fF behind C_IN and 24.7 fF on
+the follower's output node (own rows at most 10, 8 and 25 fF, from the
+parasitics bench), the kit's LU.b and wide-metal spacing rules and the
+npn13G2 devices by Nx measured by `layout/rules.py`, and a peak gain of 14.1
+to 20.9 dB for the core alone at tt, slow_hot and fast_cold;
+`signoff/bias_ptat.toml` (commit 7bcbfac) and `signoff/trim_dac.toml`
+(commit bfed395): the PTAT core's current within 0.55 to 4.84% of VT ln 8 / R
+without mismatch, and both DAC outputs' largest step error 0.09 LSB over 5
+samples at three corners; and `signoff/etavolt_lna.toml` (commit 10e9970,
+2026-12-25): the whole macro extracted gives 13.94 to 16.34 dB of gain at
+28 GHz and S21 of 10.80 to 11.68 dB from 26 to 30 GHz over the corners, S11
+at most -10.77 dB and K at least 3.28 (see the layout note). The
+architecture's targets over the 27-point PVT grid are recorded in [the grid
+note](doc/grid.rst) by `make grid`. The points that miss a target are listed
+in `signoff/pending` under the project's own keys, and CI prints that list.
 
 The RF benches and the model's whole-LNA deck reach every operating point by
 a 60 us transient start of the supplies (`bench/start_supplies.sp`), so the
@@ -198,9 +192,13 @@ The extraction of a drawn MOS holds each finger as a device of its own (1,556
 in the macro), which made each transient about ten times slower. `make merged`
 extracts the blocks that hold MOS with `signoff extract` and joins the
 fingers that stand in parallel into the multi-finger devices of the schematic
-(`python -m etavolt.merge_fingers`, into `build/merged/`), and the
-configurations simulate those netlists through their `extracted` keys; the
-layout note gives the detail.
+(`python -m etavolt.merge_fingers`, into `build/merged/`). signoff's own
+extraction also writes npn13G2 units that share their four nets as one
+device when their count equals an Nx used elsewhere in the schematic, so
+`make merged` then writes each such group as the schematic's devices
+(`python -m etavolt.npn_units`), and the rules bench checks the devices by Nx
+against the drawing. The configurations simulate those netlists through their
+`extracted` keys; the layout note gives the detail.
 
 ## Running it
 
@@ -211,9 +209,9 @@ module, Python 3 with venv, and `signoff`. Set
 `PYTHON_EXE` to a Python that has the klayout module if `python3` does not.
 The first `make` builds a Python environment in `build/venv` with
 scikit-rf, NumPy and pytest, `make layout` draws the four layouts into
-`build/layout/` (with the macro's LEF), and `make merged` extracts them and
-joins their MOS fingers for the benches; every target that simulates makes
-both first.
+`build/layout/` (with the macro's LEF), and `make merged` extracts them,
+joins their MOS fingers and writes their npn13G2 units as drawn for the
+benches; every target that simulates makes both first.
 
 To run the whole LNA at the typical corner and print its results:
 
@@ -257,7 +255,7 @@ none of it is committed. It draws and extracts the layouts first.
 | Abstract | `etavolt_lna.lef` | `make layout` (`layout/lef.py`): CLASS BLOCK, 285.62 by 278.76 um, pins on their own metal, every other metal as an obstruction |
 | Schematic netlists | `spice/*.sp` | copies of `design/` |
 | Extracted netlist | `spice/etavolt_lna_extracted.spice` | `signoff extract` of the whole macro, capacitance only, each MOS finger a device |
-| Extracted netlist, fingers joined | `spice/etavolt_lna_extracted_joined.spice` | `make merged`, the netlist that the macro's benches simulate |
+| Extracted netlist, fingers joined and units as drawn | `spice/etavolt_lna_extracted_joined.spice` | `make merged`, the netlist that the macro's benches simulate |
 | S-parameters | `sparam/etavolt_lna_CORNER.s2p` for tt, slow_cold, slow_hot and fast_cold | the sparam bench of `signoff/etavolt_lna.toml` on the whole macro extracted with the bench's inductors, pads and bumps (50 ohm ports outside the bumps), at each corner after the production trim (`signoff sim -j 1`, its run folder and log in `build/views-runs/`) |
 | Real-number model | `model/etavolt_lna.sv`, `model/etavolt_lna_tt.svh` | copies of `model/` |
 

@@ -22,7 +22,7 @@ simulations. It is described in the [model note](model.rst).
 | rfin | in | RF input pad, 50 ohm source through the pad and bump |
 | emit1 | inout | L_E1, 0.5 nH, to efoot |
 | efoot | inout | L_E1 |
-| tank | inout | L_C1, 0.682 nH, to the VCC supply |
+| tank | inout | L_C1, 0.665 nH, to the VCC supply |
 | emit | inout | L_E2, 0.2 nH, to efoot2 |
 | efoot2 | inout | L_E2 |
 | rfout | out | RF output pad, 50 ohm load through the pad and bump |
@@ -62,7 +62,7 @@ reset does not begin a search.
 | VDD and VCC (V) | 1.08 | 1.2 | 1.32 |
 | Temperature (C) | -20 | 27 | 85 |
 | Trim, once on the tester | | 27 C, 1.2 V, target 530.1 uA on VCC | |
-| L_E1, L_C1, L_E2 (nH), Q of 10 at 28 GHz | | 0.5, 0.682, 0.2 | |
+| L_E1, L_C1, L_E2 (nH), Q of 10 at 28 GHz | | 0.5, 0.665, 0.2 | |
 | Pad and bump at each RF pin | | 40 fF, 60 pH | |
 | Source and load | | 50 ohm | |
 
@@ -75,61 +75,62 @@ best-case passives, 1.32 V, -20 C).
 Least, typical (tt) and greatest over the four corners, after the trim at
 27 C and 1.2 V. "Extracted" means the drawn blocks with their extracted
 capacitance (`lna_core`, and `bias_ptat` and `trim_dac` with their MOS
-fingers joined), the top level's route loads and the testbench's pads, bumps
-and inductors, which is what every RF figure of the specification is judged
-on. "Macro" means the whole macro extracted at once, with the wiring that the
-top level adds on its RF pins. The runs are named in the last column:
+fingers joined), the top level's wiring on the routes between the blocks and
+on the core's RF pins, and the testbench's pads, bumps and inductors, which is
+what every RF figure of the specification is judged on. "Macro" means the
+whole macro extracted at once. The runs are named in the last column:
 
-- A: `make datasheet` on 2026-12-24 on commit dd7d0f2 (the benches `sparam`,
+- A: `make datasheet` on 2026-12-25 on commit 5e24b77 (the benches `sparam`,
   `noise_sweep`, `startup` and `p1db` at each corner, then `make records`).
-- B: `signoff run -j 6 signoff/etavolt.toml` on 2026-12-24 on commit ee14e3d,
-  with 20 mismatch samples on each process corner for the trim rows and 5 for
-  the RF mismatch rows. Its circuit is that of run A.
+- B: `signoff run -v -j 7 signoff/etavolt.toml` on 2026-12-25 on commit
+  5e24b77, with 20 mismatch samples on each process corner for the trim rows
+  and 5 for the RF mismatch rows. Its circuit is that of run A.
 - C: `make records` within run A, the model fitted at each corner.
-- D: `signoff run -j 4 signoff/etavolt_lna.toml` on 2026-12-24 on commit
-  a8cde18, the macro extracted whole, at the four corners (the transient gain
-  at tt, slow_hot and fast_cold).
+- D: `signoff run -j 4 signoff/etavolt_lna.toml` on 2026-12-25 on commit
+  10e9970, the macro extracted whole, at the four corners (the transient gain
+  at tt, slow_hot and fast_cold). Later commits changed no circuit of the
+  macro but the self-heating of the bias core's shorted dummy units.
 
 | Parameter | Least | Typical | Greatest | Limit | Source, run |
 |---|---|---|---|---|---|
-| S21, least from 26 to 30 GHz (dB) | 10.38 | 12.17 | 12.17 | at least 10 | extracted, A |
-| S21, least over 5 mismatch samples at slow_hot and fast_cold (dB) | 10.36 | | | at least 10 | extracted, B |
-| S21, least from 26 to 30 GHz, macro (dB) | 11.20 | 11.69 | 11.69 | | macro, D |
-| S21 at 28 GHz (dB) | 13.46 | 16.27 | 16.27 | | extracted, C (model bench) |
-| Transient gain at 28 GHz, whole circuit (dB) | 13.39 | 16.35 | 16.35 | at least 10 | extracted, B |
-| Transient gain at 28 GHz, macro (dB) | 13.93 | 16.10 | 16.10 | | macro, D |
-| S11, greatest from 26 to 30 GHz (dB) | -14.70 | -12.55 | -10.91 | at most -8 | extracted, A |
-| S11, greatest from 26 to 30 GHz, macro (dB) | -14.09 | -12.04 | -10.44 | | macro, D |
-| S22, greatest from 26 to 30 GHz (dB) | -7.47 | **-5.47** | **-4.26** | at most -8, stretch | extracted, A |
-| Noise figure at 28 GHz (dB), from .noise | 3.17 | 3.93 | 4.83 | at most 5.0 | extracted, A |
-| Rollett K, least from 1 to 60 GHz | 3.08 | 4.14 | 6.00 | above 1 | extracted, A |
-| \|delta\|, greatest from 1 to 60 GHz | 0.832 | 0.855 | 0.876 | below 1 | extracted, A |
-| Input 1 dB compression at 28 GHz (dBm) | -23.05 | **-20.80** | -19.27 | at least -20 at tt, stretch | extracted, A |
-| IC1 at the corner after trim (uA) | 411 | 513 | 609 | | extracted, A |
-| IC2 at the corner after trim (mA) | 2.33 | 3.51 | 3.68 | | extracted, A |
-| IC1 error after trim (%) | 0.00 | 0.00 to 1.64 | 1.89 | at most 5 | extracted, B |
-| IC1 error before trim (%) | -15.2 | -6.6 to 11.8 | 23.4 | printed | extracted, B |
-| Power at 1.2 V and 27 C (mW) | | 5.47 | | at most 7.2 at tt | extracted, B |
-| Bias settling after a 10 us supply ramp (us) | 0.10 | 0.10 | 0.42 | at most 2 | extracted, A |
-| Model S21 error at 28 GHz (dB) | 0.06 | 0.10 | 0.10 | at most 1 | model against extracted, B |
-| Model input 1 dB compression (dBm) | -24.43 | -22.29 | -21.69 | | model, C |
+| S21, least from 26 to 30 GHz (dB) | 10.83 | 11.71 | 11.71 | at least 10 | extracted, A |
+| S21, least over 5 mismatch samples at slow_hot and fast_cold (dB) | 10.11 | | | at least 10 | extracted, B |
+| S21, least from 26 to 30 GHz, macro (dB) | 10.80 | 11.68 | 11.68 | | macro, D |
+| S21 at 28 GHz (dB) | 13.96 | 16.25 | 16.25 | | extracted, C (model bench) |
+| Transient gain at 28 GHz, whole circuit (dB) | 13.92 | 16.36 | 16.36 | at least 10 | extracted, B |
+| Transient gain at 28 GHz, macro (dB) | 13.94 | 16.34 | 16.34 | | macro, D |
+| S11, greatest from 26 to 30 GHz (dB) | -14.55 | -11.88 | -10.69 | at most -8 | extracted, A |
+| S11, greatest from 26 to 30 GHz, macro (dB) | -14.58 | -11.94 | -10.77 | | macro, D |
+| S22, greatest from 26 to 30 GHz (dB) | -7.75 | **-5.63** | **-4.37** | at most -8, stretch | extracted, A |
+| Noise figure at 28 GHz (dB), from .noise | 3.26 | 3.98 | 4.92 | at most 5.0 | extracted, A |
+| Rollett K, least from 1 to 60 GHz | 3.30 | 4.22 | 6.11 | above 1 | extracted, A |
+| \|delta\|, greatest from 1 to 60 GHz | 0.833 | 0.855 | 0.876 | below 1 | extracted, A |
+| Input 1 dB compression at 28 GHz (dBm) | -23.23 | **-20.52** | -18.94 | at least -20 at tt, stretch | extracted, A |
+| IC1 at the corner after trim (uA) | 408 | 529 | 607 | | extracted, A |
+| IC2 at the corner after trim (mA) | 2.33 | 3.61 | 3.68 | | extracted, A |
+| IC1 error after trim (%) | 0.06 | 0.19 to 1.81 | 1.91 | at most 5 | extracted, B |
+| IC1 error before trim (%) | -15.5 | -7.0 to 8.6 | 19.9 | printed | extracted, B |
+| Power at 1.2 V and 27 C (mW) | | 5.61 | | at most 7.2 at tt | extracted, B |
+| Bias settling after a 10 us supply ramp (us) | 0.13 | 0.13 | 0.44 | at most 2 | extracted, A |
+| Model S21 error at 28 GHz (dB) | 0.05 | 0.12 | 0.12 | at most 1 | model against extracted, B |
+| Model input 1 dB compression (dBm) | -24.53 | -21.85 | -21.21 | | model, C |
 
 Figures in bold miss their limit, and both rows are stretch rows. S22 misses
-at every corner, and the input compression misses at tt by 0.8 dB, because
-the follower runs at 3.5 mA, which holds the trim DAC's iref_ef cells in
+at every corner, and the input compression misses at tt by 0.5 dB, because
+the follower runs at 3.6 mA, which holds the trim DAC's iref_ef cells in
 saturation at tt. The typical column of the trim rows gives the range of the
 20 samples at tt. IC2 is 2.33 to 2.54 mA at the 1.08 V corners against
-3.5 mA at tt, because the iref_ef cells leave saturation at 1.08 V, where no
+3.6 mA at tt, because the iref_ef cells leave saturation at 1.08 V, where no
 size saturates them. IC1, which sets the match and the trim, is not affected,
 and S21, NF and K hold there. Over the 27-point PVT grid every point meets the
-specification, and the tighter targets of the design hold at every point but
-one (S21 of 10.46 dB at ss, 1.08 V, 85 C against 11 dB), see the
-[grid note](grid.rst); that grid ran on commit c64a2a0, with the bias blocks
-as schematic, and was not run again on the drawn bias blocks.
+specification. The tighter targets of the design miss at seven points (S21 of
+10.69 to 10.98 dB at four ff points against 11 dB, NF of 4.92 dB at the three
+ss points at 85 C against 4.8 dB), see the [grid note](grid.rst), which ran
+on commit b51c839 with the circuit of run A.
 
-The model's compression is 1.1 to 2.4 dB pessimistic against the transistors
-(runs A and C), because it clips each stage at zero current, and the follower at 2.4 to
-3.6 mA now sets the bend.
+The model's compression is 1.0 to 2.3 dB pessimistic against the transistors
+(runs A and C), because it clips each stage at zero current, and the follower
+at 2.3 to 3.7 mA sets the bend.
 
 26 to 30 GHz shaded:
 
@@ -150,7 +151,7 @@ Start-up of IC1 at code 1000 while both supplies ramp from 0 in 10 us:
 
 S21 and noise figure from 20 to 40 GHz from the model, fitted at each corner.
 The model row compares them with the extracted core only at 28 GHz, where they
-agree within 0.09 dB of S21 at every corner:
+agree within 0.12 dB of S21 at every corner:
 
 ![Model S21 and NF](datasheet_model_band.png)
 
@@ -172,23 +173,24 @@ TopMetal2, is an obstruction in the abstract.
 | Pin | Layer | Box, x1, y1 to x2, y2 (um) | Edge |
 |---|---|---|---|
 | rfin | TopMetal2 | 19.82, 204.91 to 49.82, 234.91 | bump landing, left half |
-| rfout | TopMetal2 | 197.10, 239.16 to 227.10, 269.16 | bump landing, right |
-| vdd | TopMetal2 | 144.50, 189.83 to 174.50, 219.83 | bump landing, middle |
-| vss | TopMetal2 | 197.10, 140.28 to 227.10, 170.28 | bump landing, right |
+| rfout | TopMetal2 | 195.42, 239.16 to 225.42, 269.16 | bump landing, right |
+| vdd | TopMetal2 | 142.82, 189.83 to 172.82, 219.83 | bump landing, middle |
+| vss | TopMetal2 | 195.42, 140.28 to 225.42, 170.28 | bump landing, right |
 | emit1 | Metal4 | 0, 214.01 to 2, 215.01 | left |
 | efoot | TopMetal2 | 0, 189.20 to 2, 191.20 | left |
-| tank | TopMetal2 | 108.56, 276.76 to 110.56, 278.76 | top |
-| emit | TopMetal2 | 187.94, 276.76 to 189.94, 278.76 | top |
+| tank | TopMetal2 | 105.27, 276.76 to 107.27, 278.76 | top |
+| emit | TopMetal2 | 186.26, 276.76 to 188.26, 278.76 | top |
 | efoot2 | TopMetal2 | 283.62, 173.89 to 285.62, 175.89 | right |
 | trim3, trim2, trim1, trim0 | Metal2 | 1.2 by 1 um at x 143.82, 134.82, 125.82, 116.82 | bottom |
 
-The top level adds wiring on the RF pins that the core's own figures above do
-not hold: 6.4 fF on rfin, 3.8 fF on the tank and 5.7 fF on rfout, among
-others (the layout note). The macro's own S-parameter rows judge it whole.
+The top level adds wiring on the RF pins, 6.4 fF on rfin, 3.8 fF on the tank
+and 5.7 fF on rfout among others (the layout note). The extracted figures
+above hold it as capacitance to ground, and the macro's own rows judge the
+whole extraction.
 
 ![etavolt_lna layout](etavolt_lna_layout.png)
 
-The blocks, each drawn by its own script in `layout/`: `lna_core`, 179.1 by
+The blocks, each drawn by its own script in `layout/`: `lna_core`, 177.4 by
 138.5 um (top of the macro); `trim_dac`, 133.1 by 128.3 um (bottom left,
 mirrored); `bias_ptat`, 122.5 by 80.8 um (bottom right, mirrored).
 
