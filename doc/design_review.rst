@@ -384,3 +384,10 @@ Review of the drawn macro
      - Fixture loads every RF pin, units are written as drawn, Q1 has
        seven units, L_C1 is 0.665 nH.
      - ``s21``, ``npn_forms``, ``macro_s21``; grid note
+   * - 50
+     - The datasheet named no condition on the vss return, whose inductance
+       drops K below 1, nor how the trimmed word reaches the pins after
+       power-up, since the controller resets to 1000.
+     - medium
+     - The datasheet states both conditions.
+     - datasheet, pins and operating conditions

@@ -26,9 +26,9 @@ simulations. It is described in the [model note](model.rst).
 | emit | inout | L_E2, 0.2 nH, to efoot2 |
 | efoot2 | inout | L_E2 |
 | rfout | out | RF output pad, 50 ohm load through the pad and bump |
-| trim3 to trim0 | in | trim word from the trim controller, CMOS levels at VDD |
+| trim3 to trim0 | in | trim word found on the tester, CMOS levels at VDD. The chip must store it (in fuses, for example) and drive it from power-up, because the trim controller does not keep it through a reset or a power cycle |
 | vdd | supply | 1.2 V |
-| vss | supply | ground |
+| vss | supply | ground, tied to the RF ports' ground reference with negligible inductance (see Operating conditions) |
 
 VCC is not a pin of the macro. It is the supply of L_C1, which returns to a
 package pin of its own so that the tester can trim on IC1 alone. Code 0111 is
@@ -65,6 +65,18 @@ reset does not begin a search.
 | L_E1, L_C1, L_E2 (nH), Q of 10 at 28 GHz | | 0.5, 0.665, 0.2 | |
 | Pad and bump at each RF pin | | 40 fF, 60 pH | |
 | Source and load | | 50 ohm | |
+
+Every S-parameter, noise and stability figure is simulated with vss tied to
+the RF ports' ground reference with negligible inductance. Wire inductance in
+the vss return is not simulated. With an inductance in the vss return, such
+as a flip-chip bump like those on the RF pins (40 fF, 60 pH), Rollett K falls
+below 1 at fast_cold and tt, so a reactive source or load can make the
+amplifier oscillate.
+
+The trim word found on the tester must reach trim3 to trim0 at every
+power-up. The trim controller resets to 1000, where the bias is untrimmed, and
+keeps no word through a reset or a power cycle, so the chip must store the
+word (in fuses, for example) and drive the pins from it.
 
 The corners are tt (1.2 V, 27 C), slow_cold (ss MOS, worst-case HBT, rppd and
 MIM, 1.08 V, -20 C), slow_hot (the same at 85 C) and fast_cold (ff and
