@@ -138,6 +138,9 @@ def blocks_deck(header, netlist, stages_file, inductors, code, schematics, suppl
 .include {ROOT / "bench" / "models" / "ind_q10.sp"}
 .include {stages_file}
 
+* Tighten reltol, because the chain of operating points over codes, temperatures and supplies
+* diverged at slow_hot with the default with R_S at ten times its value.
+.option reltol=1e-5
 .nodeset v(pbias)={pbias} v(xbias.base)=0.7 v(iref_cb)=0.84 v(iref_ef)={iref_ef}
 
 * supplies and trim pins as in the fixture
