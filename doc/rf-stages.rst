@@ -306,14 +306,15 @@ Noise contributors
 ------------------
 
 The table gives each instance's share of the output noise power at 28 GHz and
-its part of F - 1 (the source's part is 1), for the compact core as committed
-(L_C1 of 0.682 nH). It was printed by ``make noise-table CORNER=tt`` and
-``make noise-table CORNER=slow_hot`` on 2026-12-24 on commit c64a2a0.
+its part of F - 1 (the source's part is 1), for the core as committed (seven
+Q1 units, L_C1 of 0.665 nH, the macro's wiring on the RF pins). It was printed
+by the noise bench and ``python -m etavolt.noise_table``, the two steps of
+``make noise-table``, at tt and slow_hot on 2026-12-25 on commit 869a3c8.
 ``python -m etavolt.noise_table`` reruns the noise bench's own deck with every
 device's contribution printed, sums the squares by instance, names the
 extracted core's devices by the nets that they share with the schematic, and
-adds the arrays (xq1_1 to xq1_8) together. The sums give the bench's NF
-(3.93 dB and 4.79 dB).
+adds the arrays (xq1_1 to xq1_7) together. The sums give the bench's NF
+(3.98 dB and 4.92 dB).
 
 .. list-table::
    :header-rows: 1
@@ -324,47 +325,48 @@ adds the arrays (xq1_1 to xq1_8) together. The sums give the bench's NF
      - tt, F - 1
      - slow_hot, share
      - slow_hot, F - 1
-   * - Q1 (8 units)
-     - 37.5%
+   * - Q1 (7 units)
+     - 37.3%
      - 0.93
-     - 43.7%
-     - 1.32
+     - 44.1%
+     - 1.37
    * - source (rsrc, 290 K)
-     - 40.4%
+     - 40.0%
      - 1.00
-     - 33.2%
+     - 32.2%
      - 1.00
    * - L_C1 loss
-     - 9.1%
+     - 9.2%
      - 0.23
-     - 9.1%
-     - 0.28
+     - 9.4%
+     - 0.29
    * - Q2 (2 units)
-     - 5.0%
-     - 0.12
+     - 5.2%
+     - 0.13
      - 6.6%
      - 0.20
    * - L_E1 loss
-     - 4.0%
+     - 4.1%
      - 0.10
-     - 3.7%
-     - 0.11
+     - 3.8%
+     - 0.12
    * - R_S
-     - 2.2%
+     - 2.5%
      - 0.06
-     - 1.5%
-     - 0.05
+     - 1.9%
+     - 0.06
    * - R_B2
      - 1.0%
-     - 0.03
+     - 0.02
      - 1.0%
      - 0.03
 
 On the drawn core of commit 3a02632 the same run gave 4.49 dB at tt and
 5.33 dB at slow_hot, with L_C1's loss at 0.37 and 0.46 of F - 1 and R_S at
 0.15 and 0.16. The compact drawing took 14 fF off the tank, so L_C1 grew from
-0.4145 nH to 0.682 nH and its loss fell, and everything after the tank weighs
-less against the tank's larger resistance.
+0.4145 nH to 0.665 nH (with the macro's wiring on the tank and seven Q1 units)
+and its loss fell, and everything after the tank weighs less against the
+tank's larger resistance.
 
 Operating point in the benches
 ------------------------------
