@@ -184,7 +184,9 @@ supply ramp), `signoff/trim_dac.toml` (both outputs' steps over the 16 codes,
 with the reversed-bit fault) and `signoff/etavolt_lna.toml` (the whole macro:
 DRC, LVS against the four schematics, the LEF check, and the function and
 sparam benches on the macro extracted whole). Each measures the kit's LU.b
-and wide-metal spacing rules with `layout/rules.py`. Only a last line of
+and wide-metal spacing rules with `layout/rules.py`, which also counts the
+npn13G2 devices by Nx in the drawing against the netlist that the benches
+simulate (row `npn_forms`). Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed is on
 the pending list.
 
@@ -279,7 +281,7 @@ none of it is committed. It draws and extracts the layouts first.
 | `bias_loop` | `python -m etavolt.bias_loop`: the PTAT core and its start-up loop opened at a gate, AC from 1 kHz to 10 GHz at codes 0000 and 1111 | margin_db, peak_phase_deg, startup_margin_db |
 | `supply_step` | power-up, then VDD stepped by 0.12 V in 1 ns and back, `python -m etavolt.supply_step` | settle_ns, rebound_pct |
 | `core_gain` | the extracted core alone with the bench inductors and fixed reference currents (in `signoff/lna_core.toml`) | peak_db, peak_ghz, gain_db |
-| `rules` | `layout/rules.py` on the drawn GDS, no corners (in each block's configuration and `signoff/etavolt_lna.toml`) | lub_max_um, m1_faults, mn_faults, tm2_faults |
+| `rules` | `layout/rules.py` on the drawn GDS against the simulated netlist, no corners (in each block's configuration and `signoff/etavolt_lna.toml`) | lub_max_um, m1_faults, mn_faults, tm2_faults, npn_form_faults |
 | `ptat_current` | the extracted PTAT core alone, started by a 10 us supply ramp, its current copied out and compared with VT ln 8 / R of a replica resistor chain (in `signoff/bias_ptat.toml`) | iout_ua, ilaw_ua, law_err_pct, drift_pct |
 | `dac` | the extracted trim DAC alone, pbias from a diode at the core's current, both outputs held at their node voltages in the macro, the 16 codes swept, `python -m etavolt.dac` (in `signoff/trim_dac.toml`) | step_error_lsb, cb_lsb_ua, ef_lsb_ua and each output's largest step error |
 | `parasitics` | `python -m etavolt.parasitics` on the extracted netlist, no corners (in `signoff/lna_core.toml`) | tank_ff, follower_base_ff, follower_output_ff, emit1_ff, rfin_ff, rfout_ff |
