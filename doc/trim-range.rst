@@ -436,6 +436,46 @@ took about 6 minutes a corner on six cores; before the fingers were joined,
 the same run ran about 3 samples a minute and was stopped (failure note
 "Extracted trim DAC slowing every bench tenfold").
 
+Run F is ``make trim300 TRIM_JOBS=7`` on 2026-12-25 on commit ce0dc2a, with
+Q1 drawn as seven units, R_Er1 of 3.47 kohm and the top level's wiring on the
+RF pins. Against run E the spread before trim is narrower by about 0.2 points
+of sigma at both corners, and the codes reached move by at most one step at
+either end. Two samples at fast_cold end 2.05% below nominal, past the
+architecture's 2% target (listed in ``signoff/pending``) and within the
+specification's 5%, and no sample reaches 0000 or 1111.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run F, slow_cold
+     - Run F, fast_cold
+   * - IC1 before trim, least and greatest
+     - -16.42% to +0.33%
+     - +1.69% to +21.86%
+   * - IC1 before trim, mean and sigma
+     - -8.14%, 2.74%
+     - +11.67%, 3.30%
+   * - IC1 after trim, least and greatest
+     - -1.35% to +1.94%
+     - -2.05% to +1.94%
+   * - Worst error after trim (sample)
+     - +1.94% (236)
+     - -2.05% (281)
+   * - Samples beyond 2%, beyond 5%
+     - 0, 0
+     - 2 (261, 281), 0
+   * - Samples at 0000 or 1111
+     - 0
+     - 0
+   * - Samples whose controller code differs from the search's
+     - 0
+     - 0
+   * - Codes reached (samples)
+     - 0111 (5), 1000 (23), 1001 (94), 1010 (127), 1011 (46), 1100 (4),
+       1101 (1)
+     - 0010 (12), 0011 (65), 0100 (142), 0101 (74), 0110 (6), 0111 (1)
+
 Note that ``signoff sim --corner`` also judges the bench's power row at the
 corner's own supply. The specification holds power at typical only, and in
 run C it read 7.73 mW at fast_cold (1.32 V), so the make target takes its
