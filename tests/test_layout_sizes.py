@@ -30,7 +30,7 @@ def draw(tmp_path, edits=(), block="lna_core"):
 def test_committed_sizes_draw(tmp_path):
     result = draw(tmp_path)
     assert result.returncode == 0, result.stderr
-    assert "15 npn13G2 units" in result.stdout
+    assert "14 npn13G2 units" in result.stdout
     assert (tmp_path / "build/layout/lna_core.gds").stat().st_size > 0
 
 
@@ -43,8 +43,8 @@ def test_smaller_c_out_draws(tmp_path):
     ("ef_stage.sp", "xr_s b2_in b2 vss rppd w=5.6u", "xr_s b2_in b2 vss rppd w=5.6q", "ef_stage.sp:13: cannot read the size"),
     ("ef_stage.sp", "xc_in tank b2_in cap_cmim w=10u l=10u", "xc_in tank b2_in cap_cmim w=10u", "xc_in has no l"),
     ("ef_stage.sp", "xc_vdd vdd vss cap_cmim", "* xc_vdd vdd vss cap_cmim", "no xc_vdd (cap_cmim) in ef_stage"),
-    ("cb_stage.sp", "xq1_8  tank base emit1 vss npn13G2 Nx=1", "xq1_8  tank base emit1 vss npn13G2 Nx=2",
-     "xq1_8 differs from the other xq1 units"),
+    ("cb_stage.sp", "xq1_7  tank base emit1 vss npn13G2 Nx=1", "xq1_7  tank base emit1 vss npn13G2 Nx=2",
+     "xq1_7 differs from the other xq1 units"),
     ("cb_stage.sp", "xqr1_4 iref ref_base ref_e4 vss npn13G2 Nx=1\n", "", "cb_stage has 4 xr_er1, the floorplan draws 3"),
     ("cb_stage.sp", "xr_b1 iref base vss rppd w=1u l=7.468u b=0", "xr_b1 iref base vss rppd w=1u l=7.468u b=1",
      "xr_b1 has b=1"),
@@ -71,7 +71,7 @@ def test_committed_bias_core_draws(tmp_path):
      "xmp_base and xmp_diode differ in size"),
     ("xr_ptat_4 ptat3 vss vss rppd w=4u l=2.63u b=0", "xr_ptat_4 ptat3 vss vss rppd w=4u l=2.63u b=2", "xr_ptat_4 differs"),
     ("xmn_kick pbias kick vss vss", "* xmn_kick pbias kick vss vss", "no xmn_kick (sg13_lv_nmos) in bias_ptat"),
-    ("xq_dummy_8 vss vss vss vss npn13G2 Nx=1\n", "", "xq_dummy has 7 units of Nx=1"),
+    ("xq_dummy_8 vss vss vss vss npn13G2 Nx=1 selft=0\n", "", "xq_dummy has 7 units of Nx=1"),
 ])
 def test_bias_core_stops_on_sizes_that_do_not_fit(tmp_path, old, new, message):
     result = draw(tmp_path, [("bias_ptat.sp", old, new)], block="bias_ptat")
