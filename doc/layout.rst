@@ -831,7 +831,10 @@ all agree. Each of the following stops ``make merged``:
 - a device line that cannot be read.
 
 The bias core's dummy units are in ``design/bias_ptat.sp`` for this reason,
-Nx = 1 with every terminal on vss. LVS drops them on both sides, so only the
+Nx = 1 with every terminal on vss. Each device written takes its other
+parameters from the schematic too, so the dummies keep the schematic's
+``selft=0``, without which their thermal nodes at zero power stop several
+benches' operating points. LVS drops them on both sides, so only the
 rules bench's count by Nx checks them against the drawing.
 ``signoff/etavolt.toml``, ``signoff/bias_ptat.toml`` and
 ``signoff/etavolt_lna.toml`` name the joined netlists in their ``extracted``

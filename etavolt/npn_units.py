@@ -109,14 +109,16 @@ def whole(text, where):
 
 
 def schematic_units(devices):
-    """{(collector, base, emitter, substrate): [Nx of each npn13G2 on them]} of the flat schematic, and all its nets."""
+    """{(collector, base, emitter, substrate): [(Nx, other parameters) of each npn13G2 on them]} of the flat
+    schematic, and all its nets."""
     groups, nets = defaultdict(list), set()
     for path, found, model, values in devices:
         nets |= set(found)
         if model == MODEL:
             if len(found) != 4:
                 raise MeasurementError(f"the schematic's {path} has {len(found)} nets, an npn13G2 has four")
-            groups[tuple(found)].append(whole(values.get("nx", "1"), f"the schematic's {path}"))
+            nx = whole(values.get("nx", "1"), f"the schematic's {path}")
+            groups[tuple(found)].append((nx, tuple(sorted((key, text) for key, text in values.items() if key != "nx"))))
     return groups, nets
 
 
@@ -193,18 +195,19 @@ def as_drawn(text, devices, path="netlist"):
             raise MeasurementError(f"{path}: the npn13G2 on {shown} may be any of {len(keys)} schematic groups "
                                    f"of different forms")
         form = sorted(schematic[keys[0]])
+        widths = [nx for nx, _ in form]
         emitters = sum(nx for *_, nx, _ in units)
-        if sum(form) != emitters:
+        if sum(widths) != emitters:
             raise MeasurementError(f"{path}: the npn13G2 on {shown} have {emitters} emitters and the schematic's "
-                                   f"{sum(form)}")
+                                   f"{sum(widths)}")
         forms[nets] = form
-        if form != sorted(nx for *_, nx, _ in units):
+        if widths != sorted(nx for *_, nx, _ in units):
             rewritten += 1
-            progress(f"{shown}: {listed(nx for *_, nx, _ in units)} written as {listed(form)}")
+            progress(f"{shown}: {listed(nx for *_, nx, _ in units)} written as {listed(widths)}")
 
     # Compare the totals too, because twins may match one schematic group twice and another never.
     extracted_total = sum(nx for units in groups.values() for *_, nx, _ in units)
-    schematic_total = sum(sum(forms) for forms in schematic.values())
+    schematic_total = sum(nx for form in schematic.values() for nx, _ in form)
     if extracted_total != schematic_total:
         raise MeasurementError(f"{path} holds {extracted_total} npn13G2 emitters and the schematic {schematic_total}")
 
@@ -222,13 +225,10 @@ def as_drawn(text, devices, path="netlist"):
             if taken[name.lower()]:
                 raise MeasurementError(f"{path}: the name {name} is taken")
             names.append(name)
-        values = dict(units[0][3])
-        # Turn off self-heating on shorted dummies, because their thermal nodes at zero power stop
-        # ngspice's operating point when several stand in one netlist. They carry no current.
-        if len(set(item)) == 1:
-            values.setdefault("selft", "0")
-        extra = " ".join(f"{key}={value}" for key, value in values.items())
-        written += [" ".join([name, *item, "npn13g2", f"nx={nx}"] + ([extra] if extra else [])) for name, nx in zip(names, form)]
+        # take each device's own parameters from the schematic, such as a dummy's selft=0
+        for name, (nx, parameters) in zip(names, form):
+            values = dict(units[0][3]) | dict(parameters)
+            written.append(" ".join([name, *item, "npn13g2", f"nx={nx}", *(f"{key}={text}" for key, text in values.items())]))
     return "\n".join(written) + "\n", len(groups), rewritten, sum(len(form) for form in forms.values())
 
 

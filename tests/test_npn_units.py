@@ -38,7 +38,7 @@ def test_joined_units_are_split_and_real_wide_devices_kept():
     assert "X1 big big vss vss npn13g2 nx=8" in text and "X2 big big vss vss npn13g2 nx=8" in text
 
 
-def test_shorted_dummies_lose_self_heating_and_others_keep_it():
+def test_devices_take_their_parameters_from_the_schematic():
     text, *_ = written()
     dummies = [line for line in text.splitlines() if " vss vss vss vss npn13g2" in line]
     assert len(dummies) == 8 and all(line.endswith("nx=1 selft=0") for line in dummies)

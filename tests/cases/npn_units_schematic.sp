@@ -20,12 +20,12 @@ xr_e2 ref_e2 vss vss rppd w=1u l=4u b=0
 xs out in ref vss stage
 xbig_1 big big vss vss npn13G2 Nx=8
 xbig_2 big big vss vss npn13G2 Nx=8
-xdummy_1 vss vss vss vss npn13G2 Nx=1
-xdummy_2 vss vss vss vss npn13G2 Nx=1
-xdummy_3 vss vss vss vss npn13G2 Nx=1
-xdummy_4 vss vss vss vss npn13G2 Nx=1
-xdummy_5 vss vss vss vss npn13G2 Nx=1
-xdummy_6 vss vss vss vss npn13G2 Nx=1
-xdummy_7 vss vss vss vss npn13G2 Nx=1
-xdummy_8 vss vss vss vss npn13G2 Nx=1
+xdummy_1 vss vss vss vss npn13G2 Nx=1 selft=0
+xdummy_2 vss vss vss vss npn13G2 Nx=1 selft=0
+xdummy_3 vss vss vss vss npn13G2 Nx=1 selft=0
+xdummy_4 vss vss vss vss npn13G2 Nx=1 selft=0
+xdummy_5 vss vss vss vss npn13G2 Nx=1 selft=0
+xdummy_6 vss vss vss vss npn13G2 Nx=1 selft=0
+xdummy_7 vss vss vss vss npn13G2 Nx=1 selft=0
+xdummy_8 vss vss vss vss npn13G2 Nx=1 selft=0
 .ends cell
